@@ -1,0 +1,1 @@
+"""Magic layout primitives and cells of the wireless-power front end."""

@@ -1,0 +1,4 @@
+from .mim import MimArray
+from .switch import PowerSwitch
+
+__all__ = ["MimArray", "PowerSwitch"]

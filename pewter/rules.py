@@ -1,0 +1,95 @@
+# SKY130 rules that the generators draw to, in nanometres
+
+import math
+
+GRID_NM = 5
+
+# Devices that the front end may use, with their smallest drawn sizes in um
+DEVICES = {
+    "nfet_g5v0d10v5": {"lmin": 0.5, "wmin": 0.42},
+    "pfet_g5v0d10v5": {"lmin": 0.5, "wmin": 0.42},
+}
+
+KIT_PREFIX = "sky130_fd_pr__"
+KITS = ("sky130A",)
+
+# Contacts as Magic paints them: the contact area includes the cut's own border
+LICON = 170
+MCON = 170
+VIA1_AREA = 260
+VIA2_AREA = 280
+VIA3_AREA = 320
+MIMCC_AREA = 320
+
+# Enclosures and spacings used by the drawings
+DIFF_ENCLOSE_LICON = 60
+LI_ENCLOSE_LICON = 80
+M1_ENCLOSE_MCON = 60
+METAL_ENCLOSE_VIA = 30
+POLY_ENCLOSE_PC = 100
+SD_WIDTH = LICON + 2 * DIFF_ENCLOSE_LICON
+GATE_TO_BAR = 300
+GATE_BAR = 370
+TAP_WIDTH = 350
+DIFF_TO_TAP = 600
+BAR_TO_TAP = 400
+NWELL_ENCLOSE = 400
+M1_SPACE = 140
+M2_SPACE = 140
+BAR_SPACE = 400
+RING_METAL = 410
+M3_SPACE = 300
+M4_SPACE = 300
+M3_MIN_WIDTH = 300
+M4_MIN_WIDTH = 300
+
+# MIM capacitor (cap_mim_m3_1)
+CAPM_MIN = 2000
+CAPM_MAX = 30000
+CAPM_SPACE = 1600
+M3_ENCLOSE_CAPM = 200
+CAPM_ENCLOSE_MIMCC = 200
+MIM_AREA_FF_PER_UM2 = 2.0
+MIM_PERIMETER_FF_PER_UM = 0.19
+
+# Current density at Tj = 90 C, from the technology LEF of sky130_fd_sc_hd
+# (sky130_fd_sc_hd__nom.tlef, LAYER sections, ACCURRENTDENSITY RMS for wires
+# and DCCURRENTDENSITY AVERAGE for cuts). Wires in mA per um of width, cuts
+# in mA per cut.
+CURRENT_DENSITY = {
+    "met1": 6.1,
+    "met2": 6.1,
+    "met3": 14.9,
+    "met4": 14.9,
+    "mcon": 0.36,
+    "via1": 0.29,
+    "via2": 0.48,
+    "via3": 0.48,
+}
+
+MIN_WIDTH_NM = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+
+
+def _current(value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ValueError(f"current must be a number of mA at or above zero, not {value!r}")
+    return float(value)
+
+
+def width_for_current(layer, current_ma, floor_nm=None):
+    """Narrowest wire on a layer that carries the current, in nm on the grid."""
+    current = _current(current_ma)
+    if layer not in MIN_WIDTH_NM:
+        raise ValueError(f"no current-density rule for layer {layer!r}")
+    need_nm = current / CURRENT_DENSITY[layer] * 1000.0
+    need_nm = math.ceil(round(need_nm / GRID_NM, 6)) * GRID_NM
+    floor = MIN_WIDTH_NM[layer] if floor_nm is None else max(floor_nm, MIN_WIDTH_NM[layer])
+    return max(need_nm, floor)
+
+
+def cuts_for_current(layer, current_ma):
+    """Fewest cuts of a via layer that carry the current."""
+    current = _current(current_ma)
+    if layer not in CURRENT_DENSITY or layer in MIN_WIDTH_NM:
+        raise ValueError(f"no cut rule for layer {layer!r}")
+    return max(1, math.ceil(round(current / CURRENT_DENSITY[layer], 6)))

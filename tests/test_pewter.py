@@ -1,0 +1,177 @@
+# Layout library: sizes, rules, Tcl and netlists
+
+import math
+from pathlib import Path
+
+import pytest
+
+from pewter import design, magic, rules
+from pewter.cells import Bridge
+from pewter.geometry import Box, nm
+from pewter.primitives import MimArray, PowerSwitch
+
+CASES = Path(__file__).parent / "cases"
+
+
+def small_switch():
+    return PowerSwitch("nfet_g5v0d10v5", w=4, fingers=2, current=0.5)
+
+
+# Current-density rule
+
+def test_metal_widens_just_past_the_limit():
+    print("met3 at its density limit for 1 um, then 1 uA more")
+    limit = rules.CURRENT_DENSITY["met3"]
+    assert rules.width_for_current("met3", limit) == 1000
+    assert rules.width_for_current("met3", limit * 1.001) == 1005
+
+
+def test_metal_keeps_its_floor_just_under_the_limit():
+    print("met1 below its least width keeps the least width")
+    under = rules.CURRENT_DENSITY["met1"] * 0.14 * 0.999
+    over = rules.CURRENT_DENSITY["met1"] * 0.14 * 1.01
+    assert rules.width_for_current("met1", under) == 140
+    assert rules.width_for_current("met1", over) > 140
+
+
+def test_floor_and_need_in_both_orders():
+    print("the wider of the current's need and the floor wins, either way round")
+    need = rules.width_for_current("met2", 6.1)
+    assert need == 1000
+    assert rules.width_for_current("met2", 6.1, floor_nm=2000) == 2000
+    assert rules.width_for_current("met2", 6.1 * 3, floor_nm=2000) == 3000
+
+
+def test_cut_count_just_past_one_cut():
+    print("via1 cuts: one at the limit, two just past it")
+    per_cut = rules.CURRENT_DENSITY["via1"]
+    assert rules.cuts_for_current("via1", per_cut) == 1
+    assert rules.cuts_for_current("via1", per_cut * 1.001) == 2
+
+
+@pytest.mark.parametrize("current", [None, -1.0, float("nan"), "ten"])
+def test_garbled_current_is_refused(current):
+    print(f"current {current!r} is refused")
+    with pytest.raises(ValueError, match="current"):
+        rules.width_for_current("met1", current)
+
+
+def test_unknown_layer_is_refused():
+    with pytest.raises(ValueError, match="layer"):
+        rules.width_for_current("met9", 1.0)
+    with pytest.raises(ValueError, match="layer"):
+        rules.cuts_for_current("met1", 1.0)
+
+
+# Parameters
+
+@pytest.mark.parametrize("name, kwargs", [
+    ("w", {"w": None}),
+    ("w", {"w": -4}),
+    ("w", {"w": "four"}),
+    ("fingers", {"fingers": 0}),
+    ("fingers", {"fingers": 2.5}),
+    ("current", {"current": -1}),
+    ("l", {"l": 0.4}),
+    ("w", {"w": 0.8, "fingers": 2}),
+    ("w", {"w": 4.003}),
+])
+def test_switch_rejects_bad_parameters(name, kwargs):
+    values = {"device": "nfet_g5v0d10v5", "w": 4, "fingers": 2, "current": 1}
+    values.update(kwargs)
+    print(f"switch with {kwargs} names {name}")
+    with pytest.raises(ValueError, match=rf"parameter {name}\b"):
+        PowerSwitch(**values)
+
+
+def test_switch_rejects_unknown_device():
+    with pytest.raises(ValueError, match="parameter device"):
+        PowerSwitch("nfet_01v8", w=4, fingers=2, current=1)
+
+
+def test_switch_rejects_current_its_bars_cannot_carry():
+    print("a 2 um finger cannot hold metal2 bars for 20 mA")
+    with pytest.raises(ValueError, match="parameter current"):
+        PowerSwitch("nfet_g5v0d10v5", w=4, fingers=2, current=20)
+
+
+@pytest.mark.parametrize("name, kwargs", [
+    ("unit", {"unit": 1.5}),
+    ("unit", {"unit": 31}),
+    ("unit", {"unit": None}),
+    ("rows", {"rows": 0}),
+    ("rows", {"rows": 1}),
+    ("columns", {"columns": "two"}),
+])
+def test_mim_rejects_bad_parameters(name, kwargs):
+    values = {"unit": 10, "rows": 2, "columns": 2}
+    values.update(kwargs)
+    print(f"MIM array with {kwargs} names {name}")
+    with pytest.raises(ValueError, match=rf"parameter {name}\b"):
+        MimArray(**values)
+
+
+def test_bridge_rejects_swapped_switches():
+    switches = design.bridge_switches()
+    with pytest.raises(ValueError, match="parameter n"):
+        Bridge(n=switches["p"], p=switches["n"])
+
+
+def test_wrong_kit_is_refused():
+    print("kit nokit is refused")
+    with pytest.raises(ValueError, match="nokit"):
+        magic.kit_root("nokit")
+
+
+def test_grid():
+    assert nm(0.29) == 290
+    with pytest.raises(ValueError):
+        nm(0.2912)
+    with pytest.raises(ValueError):
+        Box(0, 0, 0, 10)
+
+
+# Views from the same numbers
+
+def test_small_switch_tcl_matches_the_committed_case():
+    print("Tcl of a 4 um, two-finger switch against tests/cases/switch_n_w4_f2.tcl")
+    expected = (CASES / "switch_n_w4_f2.tcl").read_text()
+    assert small_switch().layout() == expected
+
+
+def test_netlist_carries_the_drawn_sizes():
+    for switch in design.bridge_switches().values():
+        drawing = switch.drawing()
+        gates = [shape.box for shape in drawing.shapes if shape.layer == "poly" and shape.box.height > 1000]
+        drawn_w = sum(1 for _ in gates) * switch.finger_nm / 1000
+        drawn_l = gates[0].width / 1000
+        line = switch.netlist().splitlines()[1]
+        print(f"{switch.name}: {line}")
+        assert f"w={drawn_w:g}" in line
+        assert f"l={drawn_l:g}" in line
+        assert f"nf={len(gates)}" in line
+
+
+def test_mim_netlist_counts_the_active_units():
+    array = design.storage_array()
+    drawing = array.drawing()
+    units = [shape.box for shape in drawing.shapes if shape.layer == "mimcap"]
+    print(f"{array.name}: {len(units)} units drawn, {array.count} active")
+    assert len(units) == (array.rows + 2) * (array.columns + 2)
+    assert f"m={array.count}" in array.netlist()
+    assert all(box.width == array.unit_nm and box.height == array.unit_nm for box in units)
+
+
+def test_storage_holds_at_least_200_pf():
+    array = design.storage_array()
+    print(f"C_top nominal {array.nominal_pf:.1f} pF")
+    assert array.nominal_pf >= 200
+    assert math.isclose(array.unit_ff, 2.0 * 900 + 0.19 * 120)
+
+
+def test_bridge_switch_metal_follows_its_current():
+    switch = design.bridge_switches()["p"]
+    sizing = switch.sizing
+    print(f"{switch.name}: {sizing}")
+    assert sizing["bar_width"] >= sizing["bar_need"]
+    assert sizing["via1_cuts"] >= sizing["via1_need"]
