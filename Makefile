@@ -1,0 +1,71 @@
+# pewter-bridge build and test
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON_SYSTEM ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BUILD := build
+JOBS ?= 2
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+SYMBOLS := $(wildcard xschem/*.sym)
+XSCHEM_NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+PEWTER_SOURCES := $(shell find pewter -name '*.py' -o -name '*.j2')
+
+# Give xschem a home under build/ so that a user's own ~/.xschem cannot change the netlists.
+# Keep its undo buffer in memory, because parallel runs would share the undo files on disk.
+XSCHEM_HOME := $(BUILD)/xschem/home
+XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all layouts schematics test clean check-kit
+
+all: layouts schematics
+
+# Python environment
+$(VENV)/requirements.stamp: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+check-kit:
+	@if [ -z "$${PDK_ROOT:-}" ] || [ ! -d "$${PDK_ROOT}/sky130A" ]; then \
+		echo "PDK_ROOT must point to a folder holding sky130A" >&2; exit 1; \
+	fi
+
+# Layouts and netlists from the generator
+layouts: $(BUILD)/pewter.stamp
+
+$(BUILD)/pewter.stamp: $(VENV)/requirements.stamp $(PEWTER_SOURCES) | check-kit
+	$(PYTHON) -m pewter.build --out $(BUILD) --jobs $(JOBS)
+	touch $@
+
+# Schematic netlists
+schematics: $(XSCHEM_NETLISTS)
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+# Every netlist depends on every schematic because a cell netlists its subcells too
+$(BUILD)/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS) xschem/xschemrc | $(XSCHEM_HOME)/.xschem check-kit
+	$(XSCHEM) -o $(BUILD)/xschem -N $*.spice $<
+	@if grep -n 'IS MISSING' $@; then echo "$<: a symbol was not found" >&2; exit 1; fi
+
+# Unit cases and both sign-off runs
+test: all
+	@status=0; \
+	echo "== pytest"; \
+	$(PYTHON) -m pytest -v tests || { \
+		code=$$?; status=1; \
+		if [ $$code -eq 5 ]; then echo "pytest collected no tests, which counts as a failure"; fi; \
+	}; \
+	for config in signoff/primitives.toml signoff/frontend.toml; do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || { echo "signoff run $$config exited $$?"; status=1; }; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,60 @@
+# The bench decks keep signoff's deck rules, and instantiate cells that the design has
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pewter import design  # noqa: E402
+
+BENCHES = ROOT / "benches"
+DECKS = {"bridge": ["rectifier"], "heavy": ["rectifier"], "switch": ["switch_n_w200_f20", "switch_p_w400_f40"],
+         "mim": ["mim_u30_r10_c11"]}
+
+
+def text_of(path, seen=()):
+    """The deck with its project includes read in, as signoff reads it."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        match = re.match(r"""(?i)\s*\.inc\w*\s+['"]?([^'"\s]+)""", line)
+        if match:
+            other = (path.parent / match[1].replace("$ROOT/", str(ROOT) + "/")).resolve()
+            assert other.is_file(), f"{path.name} includes {match[1]}, which is missing"
+            assert other not in seen, f"{path.name} includes {other.name} in a loop"
+            lines += text_of(other, (*seen, path)).split("\n")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_deck_rules(bench):
+    path = BENCHES / f"{bench}.sp"
+    first = path.read_text().split("\n")[0]
+    print(f"{bench}: title {first!r}", flush=True)
+    assert first.strip() and first[0] not in ".*", "the first line of a deck is its title"
+    text = text_of(path)
+    cards = [line.strip().lower() for line in text.split("\n") if line.strip() and line.strip()[0] != "*"]
+    for card in cards:
+        assert not re.match(r"\.(lib|temp|ic|nodeset|option.*scale)\b", card), f"{bench}: signoff supplies or forbids {card!r}"
+        assert not re.match(r"(setseed|mc_source)\b", card), f"{bench}: the seed is signoff's: {card!r}"
+        if re.match(r"\.?tran\b", card):
+            assert re.search(r"\buic\b", card), f"{bench}: a transient starts from a zero state: {card!r}"
+    assert any(card.startswith(".save") for card in cards), f"{bench} saves every net"
+    control = text.lower().split(".control", 1)[1].split(".endc")[0].split()
+    assert "set" in control and "num_threads=1" in control, f"{bench} runs more than one thread"
+    assert control[-1] == "quit", f"{bench}: without quit, batch ngspice runs the analysis twice"
+
+
+@pytest.mark.parametrize("bench", DECKS)
+def test_deck_instantiates_the_design_cells(bench):
+    names = {cell.name for cell in design.all_cells()}
+    text = text_of(BENCHES / f"{bench}.sp").lower()
+    for cell in DECKS[bench]:
+        print(f"{bench}: instantiates {cell}", flush=True)
+        assert cell in names, f"the design has no cell {cell}"
+        assert re.search(rf"(?m)^x\S*\s.*\s{cell}\s*$", text), f"{bench} does not instantiate {cell}"

@@ -1,0 +1,30 @@
+# The primitive benches run by themselves at tt on the schematic, where no wiring adds anything
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pewter import design  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("standalone", ROOT / "benches" / "standalone.py")
+standalone = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(standalone)
+
+
+@pytest.mark.parametrize("bench, figure, count", [("switch", "metal_share_pct", 2), ("mim", "cap_error_pct", 1)])
+def test_schematic_gives_zero(tmp_path, bench, figure, count):
+    netlist = tmp_path / "primitives.spice"
+    netlist.write_text("".join(cell.netlist() for cell in design.primitives()))
+    print(f"{bench}: running benches/{bench}.sp at tt on the primitives' schematic", flush=True)
+    log, figures, seconds = standalone.run(ROOT / "benches" / f"{bench}.sp", netlist, tmp_path / "run")
+    values = figures.get(figure, [])
+    print(f"{bench}: {figure} = {values} after {seconds:.1f} s; also {figures}", flush=True)
+    assert len(values) == count and all(math.isfinite(value) for value in values)
+    # The schematic has no wiring, so the cell and the bare kit device are the same circuit
+    assert all(abs(value) < 1e-3 for value in values)

@@ -1,0 +1,244 @@
+# Schematic netlists against the generator's
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from pewter import design
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATICS = ROOT / "xschem"
+EXPORTED = ROOT / "build" / "xschem"
+COMPARED = ("w", "l", "nf", "m")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    text = text.strip().lower()
+    try:
+        return float(text)
+    except ValueError:
+        pass
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[: -len(suffix)]) * SUFFIXES[suffix]
+    raise ValueError(f"not a number: {text!r}")
+
+
+def read_subcircuits(text):
+    """Ports and instance lines of every subcircuit, by lower-case name."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    subcircuits, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = {"ports": [port for port in words[2:] if "=" not in port], "instances": []}
+            subcircuits[words[1].lower()] = current
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("."):
+            continue
+        elif current is None:
+            raise ValueError(f"instance outside a subcircuit: {line}")
+        else:
+            current["instances"].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    """Kit devices of one subcircuit as (path, model, sizes, nets), nets named from the top."""
+    devices = []
+
+    def visit(name, nets, path, multiplier):
+        body = subcircuits[name]
+        if len(nets) != len(body["ports"]):
+            raise ValueError(f"{path or top}: {len(nets)} nets for the {len(body['ports'])} ports of {name}")
+        local = dict(zip(body["ports"], nets))
+        for words in body["instances"]:
+            positional = [word for word in words[1:] if "=" not in word]
+            values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            model = positional[-1].lower()
+            pins = [local.get(net, f"{path}{net}") for net in positional[:-1]]
+            scale = multiplier * spice_number(values.get("m", "1"))
+            here = f"{path}{words[0].lower()}."
+            if model in subcircuits:
+                visit(model, pins, here, scale)
+                continue
+            sizes = {key: spice_number(values[key]) for key in COMPARED if key in values}
+            sizes.setdefault("nf", 1.0)
+            sizes["m"] = scale
+            devices.append((here[:-1], model, sizes, pins))
+
+    ports = subcircuits[top]["ports"]
+    visit(top, ports, "", 1.0)
+    return ports, devices
+
+
+def terminals(model, nets):
+    """Pins in a form where a MOS's drain and source can be exchanged."""
+    if "fet" in model and len(nets) == 4:
+        drain, gate, source, body = nets
+        return (frozenset((drain, source)), gate, body)
+    return tuple(nets)
+
+
+def signatures(ports, devices, rounds=4):
+    """Every device as model, sizes and pins, internal nets named by what they touch."""
+    names = {net: f"port {net}" for net in ports}
+    for _, _, _, nets in devices:
+        for net in nets:
+            names.setdefault(net, "internal")
+
+    def describe(model, sizes, nets):
+        return (model, tuple(sorted((key, round(value, 9)) for key, value in sizes.items())),
+                terminals(model, [names[net] for net in nets]))
+
+    # Refine internal net names by their neighbours, as LVS does
+    for _ in range(rounds):
+        touches = {net: [] for net in names}
+        for _, model, sizes, nets in devices:
+            shape = describe(model, sizes, nets)
+            for position, net in enumerate(nets):
+                touches[net].append((position, repr(shape)))
+        names = {net: name if name.startswith("port ") else f"internal {hash(tuple(sorted(touches[net]))):x}"
+                 for net, name in names.items()}
+
+    return Counter(describe(model, sizes, nets) for _, model, sizes, nets in devices)
+
+
+def compare(schematic_text, generated_text, cell):
+    """Differences between two netlists of one cell, as lines of text; none when they match."""
+    schematic = read_subcircuits(schematic_text)
+    generated = read_subcircuits(generated_text)
+    for name, subcircuits in (("schematic", schematic), ("generator", generated)):
+        if cell not in subcircuits:
+            return [f"the {name} netlist has no subcircuit {cell}"]
+
+    schematic_ports, schematic_devices = flatten(schematic, cell)
+    generated_ports, generated_devices = flatten(generated, cell)
+    if schematic_ports != generated_ports:
+        return [f"ports differ: schematic {' '.join(schematic_ports)}, generator {' '.join(generated_ports)}"]
+
+    ours = signatures(schematic_ports, schematic_devices)
+    theirs = signatures(generated_ports, generated_devices)
+    problems = []
+    for device, count in (ours - theirs).items():
+        problems.append(f"only in the schematic ({count}x): {device}")
+    for device, count in (theirs - ours).items():
+        problems.append(f"only in the generator ({count}x): {device}")
+    return problems
+
+
+def pewter_cells():
+    cells = {}
+    for top in design.all_cells():
+        for cell in top.hierarchy():
+            cells[cell.name] = cell
+    return cells
+
+
+def cell_names():
+    drawn = {path.stem for path in SCHEMATICS.glob("*.sch")}
+    return sorted(drawn | {cell.name for cell in design.front_end()})
+
+
+# Every front-end cell against its schematic
+
+@pytest.mark.parametrize("cell", cell_names())
+def test_schematic_matches_generator(cell):
+    source = SCHEMATICS / f"{cell}.sch"
+    symbol = SCHEMATICS / f"{cell}.sym"
+    exported = EXPORTED / f"{cell}.spice"
+    print(f"{cell}: {source.relative_to(ROOT)} against pewter")
+
+    assert source.is_file(), f"{cell} has no schematic at {source.relative_to(ROOT)}"
+    assert symbol.is_file(), f"{cell} has no symbol at {symbol.relative_to(ROOT)}"
+    assert exported.is_file(), f"{exported.relative_to(ROOT)} is missing; run make to export it"
+    assert exported.stat().st_mtime >= source.stat().st_mtime, \
+        f"{exported.relative_to(ROOT)} is older than its schematic; run make to export it again"
+
+    cells = pewter_cells()
+    assert cell in cells, f"pewter draws no cell {cell}"
+    problems = compare(exported.read_text(), cells[cell].netlist_tree(), cell)
+    for line in problems:
+        print(f"  {line}")
+    assert not problems, f"{cell}: the schematic and the generator differ"
+
+    _, devices = flatten(read_subcircuits(exported.read_text()), cell)
+    print(f"  all {len(devices)} kit devices match")
+
+
+# The comparison itself
+
+GENERATED = """\
+.subckt sw D G S B
+XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20
+.ends sw
+.subckt pair A B VSS
+XN1 A B VSS VSS sw
+XN2 B A VSS VSS sw
+.ends pair
+"""
+
+FLAT = """\
+.subckt pair A B VSS
+XN1 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=20 m=1
+XN2 B A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5
++ W=200 nf=20 m=1
+.ends
+"""
+
+
+def test_flat_schematic_matches_hierarchy():
+    print("flat devices against the same devices in switch subcircuits")
+    assert compare(FLAT, GENERATED, "pair") == []
+
+
+def test_drain_and_source_may_be_exchanged():
+    print("a MOS with drain and source written the other way round")
+    swapped = FLAT.replace("XN1 A B VSS VSS", "XN1 VSS B A VSS")
+    assert compare(swapped, GENERATED, "pair") == []
+
+
+CHANGES = [
+    ("crossed gate", "XN2 B A VSS", "XN2 B B VSS"),
+    ("width", "W=200 nf=20 m=1\n.ends", "W=100 nf=20 m=1\n.ends"),
+    ("fingers", "L=0.5 W=200 nf=20", "L=0.5 W=200 nf=10"),
+    ("multiplier", "nf=20 m=1\n.ends", "nf=20 m=2\n.ends"),
+    ("model", "XN1 A B VSS VSS sky130_fd_pr__nfet", "XN1 A B VSS VSS sky130_fd_pr__pfet"),
+    ("missing device", "XN1 A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=200 nf=20 m=1\n", ""),
+    ("port order", ".subckt pair A B VSS", ".subckt pair B A VSS"),
+]
+
+
+@pytest.mark.parametrize("change, old, new", CHANGES, ids=[change for change, _, _ in CHANGES])
+def test_mismatch_is_found(change, old, new):
+    print(f"a changed {change} is reported")
+    changed = FLAT.replace(old, new, 1)
+    assert changed != FLAT
+    assert compare(changed, GENERATED, "pair") != []
+
+
+def test_internal_nets_match_up_to_naming():
+    print("two devices in series, the middle net named differently")
+    first = ".subckt s A B\nXM1 A A MID A sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\nXM2 MID B B B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\n.ends\n"
+    second = first.replace("MID", "net7")
+    assert compare(first, second, "s") == []
+    rewired = ".subckt s A B\nXM1 A A N1 A sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\nXM2 N2 B B B sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\n.ends\n"
+    assert compare(first, rewired, "s") != []
+
+
+def test_missing_subcircuit_is_reported():
+    print("a netlist without the cell's subcircuit")
+    assert compare(FLAT, GENERATED, "bridge") != []
