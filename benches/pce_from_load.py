@@ -1,20 +1,4 @@
-# PCE recomputed with NumPy from the raw waveforms of a bridge-mode bench
-
-"""Recompute the power conversion efficiency from an ngspice raw file.
-
-The deck's own measures read behavioural power nodes. This script reads the
-raw vectors instead: the load power is v(load node) times the load resistor's
-current, the source power is the ideal source's voltage times the current it
-delivers (so the 1 Ohm in series counts as loss), and both are integrated with
-the trapezoidal rule over the last cycles of the run.
-
-    python3 benches/pce_from_load.py RUN/pce.raw [--log RUN/run.log]
-
-It prints `pce_load_pct = N`, and with --log also `pce_disagree_pct = N`, the
-distance in points from the deck's own pce_pct. On any doubt (a missing,
-truncated or garbled file, a missing vector, a window outside the data) it
-prints only an error on stderr and exits with 1.
-"""
+# PCE from load energy in the raw waveforms
 
 import argparse
 import math

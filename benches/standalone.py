@@ -1,14 +1,4 @@
-# A bench deck made runnable outside signoff, for unit tests and runs by hand
-
-"""Write a copy of a bench deck that ngspice runs by itself, and run it.
-
-signoff gives a deck its models, temperature and cells. This module gives the
-same from the kit's combined library, so that a test can run a deck in its own
-folder: the header goes after the title line, project includes get whole paths
-and $ROOT becomes the project's folder.
-
-    python3 benches/standalone.py benches/bridge.sp build/netlist/rectifier.spice --dir /tmp/run
-"""
+# Bench decks run outside signoff
 
 import argparse
 import os

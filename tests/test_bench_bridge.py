@@ -1,4 +1,4 @@
-# The bridge-mode benches run by themselves at tt on the schematic, and pce_from_load.py agrees with them
+# Bridge-mode benches run standalone at tt
 
 import importlib.util
 import math

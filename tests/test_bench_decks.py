@@ -1,4 +1,4 @@
-# The bench decks keep signoff's deck rules, and instantiate cells that the design has
+# Bench decks and the cells they hold
 
 import re
 import sys

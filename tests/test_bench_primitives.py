@@ -1,4 +1,4 @@
-# The primitive benches run by themselves at tt on the schematic, where no wiring adds anything
+# Primitive benches run standalone at tt
 
 import importlib.util
 import math

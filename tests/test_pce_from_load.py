@@ -1,4 +1,4 @@
-# Unit cases of benches/pce_from_load.py: energies known by hand, and files that must be refused
+# PCE from load energy
 
 import importlib.util
 import math

@@ -34,8 +34,8 @@ Each sign-off run prints its verdict on its last line. Only `SIGNOFF PASS` is si
 |---|---|
 | `build/gds/CELL.gds` | Layout of each cell, written by Magic |
 | `build/mag/CELL.mag` | The same layout in Magic's format |
-| `build/netlist/CELL.spice` | Netlist from the generator, which LVS holds the layout to |
-| `build/xschem/CELL.spice` | Netlist exported from the cell's schematic |
+| `build/netlist/CELL.spice` | Netlist from the generator, which LVS holds each primitive's layout to |
+| `build/xschem/CELL.spice` | Netlist exported from the cell's schematic, which LVS holds each front-end cell's layout to |
 | `build/signoff/NAME/` | `report.json` and the tool logs of the last sign-off run of NAME |
 
 ## Schematics
@@ -52,13 +52,14 @@ The pytest case `tests/test_xschem.py` compares every exported schematic with th
 
 | Folder | Contents |
 |---|---|
-| `pewter/` | Layout primitives, block generators, hand analysis, layout checks, datasheet generator |
-| `xschem/` | Schematics and symbols of every cell and bench |
+| `pewter/` | Layout primitives (power switch, MIM unit array), the bridge, storage and rectifier cells, and the build command |
+| `xschem/` | Schematics and symbols of the front-end cells |
 | `benches/` | ngspice decks and post scripts that signoff runs |
-| `models/` | Verilog-A behavioural model |
 | `signoff/` | `frontend.toml`, `primitives.toml`, the locked limits and `pending` |
-| `tests/` | pytest cases, their own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/`, fault patches in `tests/faults/` |
-| `docs/` | User guide, datasheet, run table, review table |
+| `tests/` | pytest cases and their own inputs in `tests/cases/` |
+| `docs/` | Design notes, the run table and the review tables |
 | `build/` | Generated views, never committed |
+
+The hand analysis, the layout checks, the Verilog-A model and the datasheet are not built yet. `signoff/pending` lists them.
 
 CI runs `.ci/run`. It installs its packages with apt, checks that the tools above are on the `PATH`, calls `make test` with one Magic run for each core and prints `signoff/pending` at the end, whether the tests passed or not. It needs nothing in the home folder, so it also passes with an empty `HOME`.
