@@ -174,6 +174,10 @@ class Rectifier(Cell):
     ports = ("AC1", "AC2", "VDC", "VSS", "G1", "G2")
 
     def __init__(self, bridge, storage, name="rectifier"):
+        if not isinstance(bridge, Bridge):
+            raise ValueError("parameter bridge must be a Bridge")
+        if not isinstance(storage, Storage):
+            raise ValueError("parameter storage must be a Storage")
         self.bridge, self.storage = bridge, storage
         super().__init__(name)
 

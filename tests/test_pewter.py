@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from pewter import design, magic, rules
-from pewter.cells import Bridge
+from pewter.cells import Bridge, Rectifier, Storage
 from pewter.geometry import Box, nm
 from pewter.primitives import MimArray, PowerSwitch
 
@@ -115,6 +115,16 @@ def test_bridge_rejects_swapped_switches():
     switches = design.bridge_switches()
     with pytest.raises(ValueError, match="parameter n"):
         Bridge(n=switches["p"], p=switches["n"])
+
+
+def test_rectifier_and_storage_reject_wrong_parts():
+    bridge, storage, _ = design.front_end()
+    with pytest.raises(ValueError, match="parameter bridge"):
+        Rectifier(storage, storage)
+    with pytest.raises(ValueError, match="parameter storage"):
+        Rectifier(bridge, bridge)
+    with pytest.raises(ValueError, match="parameter array"):
+        Storage(bridge)
 
 
 def test_wrong_kit_is_refused():
