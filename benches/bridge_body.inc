@@ -34,6 +34,7 @@ Bpload pload 0 V=v(vdc)*v(vdc)/{rload}
 .meas tran psrc_mean avg v(psrc) from={tstop-twin} to={tstop}
 .meas tran pload_mean avg v(pload) from={tstop-twin} to={tstop}
 .meas tran vdc_peak_v max v(vdc)
+.meas tran vdc_min_v min v(vdc) from={tstop-twin} to={tstop}
 .meas tran pce_pct param='100*pload_mean/psrc_mean'
 .meas tran vce_pct param='100*vdc_mean/peak'
 .meas tran drift_pct param='100*abs(vdc_mean-vdc_before)/vdc_mean'

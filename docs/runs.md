@@ -28,6 +28,7 @@ Wire resistance costs about 20 times the simulation time and lowers VDC by 1 %. 
 |---|---|---|---|
 | `signoff run signoff/frontend.toml` | 8 cores | 6 min 14 s | drc 371 s, spec 185 s (bridge and heavy at three corners, six runs at once) |
 | `signoff run signoff/primitives.toml` | 8 cores | 1 min 34 s | drc 93 s, spec 12 s |
+| `.ci/run` on a clean clone, both sign-off runs, before the passive bench was added | 2 cores (taskset) | 6 min 17 s | frontend drc 221 s, frontend spec 225 s |
 
 Most of the DRC time is the MIM array, which is checked twice (as `storage` and inside `rectifier`).
 
@@ -39,6 +40,7 @@ The projection assumes that the finished front end (comparators, control rail, r
 |---|---|---|---|
 | bridge | 3 corners | 4.4 us | 5 min |
 | heavy | 3 corners | 4.4 us | 5 min |
+| passive | 3 corners | 4.4 us | 5 min |
 | doubler | 3 corners | 15 us (release, two strobes, settling) | 15 min |
 | quiescent | 3 corners | 1 us | 1 min |
 | startup | 3 corners | 20 us | 20 min |
@@ -50,4 +52,4 @@ The projection assumes that the finished front end (comparators, control rail, r
 | faults cross_gates_lvs, por_hysteresis_lvs, model_mode_swap | LVS twice, model once | | 10 min |
 | drc, lvs, pex of every cell | | | 10 min |
 
-The total is about 140 CPU minutes, or 70 minutes on 2 cores, which is over the 40-minute budget. At a maximum step of 0.5 ns the simulation rate improves by about four times (measured on the rectifier above). Library loading, DRC and LVS do not improve, so the projection falls to about 50 CPU minutes, or 25 minutes on 2 cores. The step will be raised, bench by bench, once each bench's figures are shown to agree with the 0.1 ns run. No corner, sample or fault is dropped.
+The total is about 145 CPU minutes, or 73 minutes on 2 cores, which is over the 40-minute budget. At a maximum step of 0.5 ns the simulation rate improves by about four times (measured on the rectifier above). Library loading, DRC and LVS do not improve, so the projection falls to about 50 CPU minutes, or 25 minutes on 2 cores. The step will be raised, bench by bench, once each bench's figures are shown to agree with the 0.1 ns run. No corner, sample or fault is dropped.
