@@ -1,5 +1,5 @@
-* Shared body of the bridge-mode benches: bridge.sp and heavy.sp include it
-* after setting .param peak (input peak, V) and rload (load, Ohm).
+* Shared body of the bridge-mode benches (bridge, heavy and passive), included
+* after .param peak (input peak, V) and rload (load, Ohm).
 
 * The coil: a floating sine source between AC1 and AC2 with 1 Ohm in series,
 * and 10 MOhm from each AC pin to VSS (node 0) for a DC path.

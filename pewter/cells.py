@@ -1,6 +1,5 @@
 # Bridge, storage and rectifier cells
 
-from . import rules
 from .cell import Cell
 from .geometry import Box, Drawing, snap_down
 from .primitives import MimArray, PowerSwitch

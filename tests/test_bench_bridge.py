@@ -1,6 +1,5 @@
 # Bridge-mode benches run standalone at tt
 
-import importlib.util
 import math
 import re
 import subprocess
@@ -9,14 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from pewter import design
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from pewter import design  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("standalone", ROOT / "benches" / "standalone.py")
-standalone = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(standalone)
 
 FIGURES = ("pce_pct", "vce_pct", "drift_pct", "vdc_peak_v")
 
@@ -29,7 +23,7 @@ def rectifier_netlist(folder):
 
 
 @pytest.mark.parametrize("bench", ["bridge", "heavy"])
-def test_bench_against_raw_file(tmp_path, bench):
+def test_bench_against_raw_file(tmp_path, bench, standalone):
     netlist = rectifier_netlist(tmp_path)
     print(f"{bench}: running benches/{bench}.sp at tt on {netlist}", flush=True)
     log, figures, seconds = standalone.run(ROOT / "benches" / f"{bench}.sp", netlist, tmp_path / "run")

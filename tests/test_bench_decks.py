@@ -1,18 +1,16 @@
 # Bench decks and the cells they hold
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from pewter import design
 
-from pewter import design  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 BENCHES = ROOT / "benches"
-DECKS = {"bridge": ["rectifier"], "heavy": ["rectifier"], "switch": ["switch_n_w200_f20", "switch_p_w400_f40"],
+DECKS = {"bridge": ["rectifier"], "heavy": ["rectifier"], "passive": ["rectifier"], "switch": ["switch_n_w200_f20", "switch_p_w400_f40"],
          "mim": ["mim_u30_r10_c11"]}
 
 

@@ -1,24 +1,17 @@
 # Primitive benches run standalone at tt
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
+from pewter import design
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from pewter import design  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("standalone", ROOT / "benches" / "standalone.py")
-standalone = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(standalone)
 
 
 @pytest.mark.parametrize("bench, figure, count", [("switch", "metal_share_pct", 2), ("mim", "cap_error_pct", 1)])
-def test_schematic_gives_zero(tmp_path, bench, figure, count):
+def test_schematic_gives_zero(tmp_path, bench, figure, count, standalone):
     netlist = tmp_path / "primitives.spice"
     netlist.write_text("".join(cell.netlist() for cell in design.primitives()))
     print(f"{bench}: running benches/{bench}.sp at tt on the primitives' schematic", flush=True)
