@@ -34,19 +34,32 @@ class Cell:
             raise ValueError(f"cell name {name!r} must be lower case letters, digits and '_'")
         self.name = name
 
+    def parameters(self):
+        """Everything that shapes the drawing, children included."""
+        return tuple(child.key() for child in self.children())
+
+    def key(self):
+        return (type(self).__name__, self.name, self.parameters())
+
     def children(self):
         return []
 
     def hierarchy(self):
-        """Every distinct cell below and including this one, leaves first."""
-        order, seen = [], set()
+        """Every distinct cell below and including this one, leaves first.
+
+        Magic and LVS know a cell by its name alone, so two cells that share a
+        name must also share every parameter.
+        """
+        order, seen = [], {}
 
         def visit(cell):
             for child in cell.children():
                 visit(child)
             if cell.name not in seen:
-                seen.add(cell.name)
+                seen[cell.name] = cell.key()
                 order.append(cell)
+            elif seen[cell.name] != cell.key():
+                raise ValueError(f"two different cells are named {cell.name}")
 
         visit(self)
         return order
@@ -79,7 +92,7 @@ class Cell:
         return "".join(cell.netlist() for cell in self.hierarchy())
 
     def __hash__(self):
-        return hash(self.name)
+        return hash(self.key())
 
     def __eq__(self, other):
-        return isinstance(other, Cell) and other.name == self.name
+        return isinstance(other, Cell) and other.key() == self.key()

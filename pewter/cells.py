@@ -1,14 +1,15 @@
-# Bridge, storage and rectifier cells
+# Bridge, storage, power path and rectifier cells
 
-from .cell import Cell
+from . import rules
+from .cell import Cell, check_number
 from .geometry import Box, Drawing, snap_down
 from .primitives import MimArray, PowerSwitch
 
-METALS = ("m1", "m2", "m3", "m4")
-VIAS = {("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
-VIA_INSET = 45
-STRAP = 2000
-WIRE = 1000
+METALS = ("m1", "m2", "m3", "m4", "m5")
+VIAS = {"m2": "via1", "m3": "via2", "m4": "via3", "m5": "via4"}
+VIA_INSETS = {"via1": rules.VIA_INSET, "via2": rules.VIA_INSET, "via3": rules.VIA_INSET,
+              "via4": rules.M5_ENCLOSE_VIA4}
+LAYER_NAMES = {"m3": "met3", "m4": "met4", "m5": "met5"}
 
 
 def via_stack(drawing, box, low, high):
@@ -16,28 +17,49 @@ def via_stack(drawing, box, low, high):
     start, stop = METALS.index(low), METALS.index(high)
     if stop <= start:
         raise ValueError(f"no stack from {low} to {high}")
-    for level in range(start, stop):
-        lower, upper = METALS[level], METALS[level + 1]
+    for upper in METALS[start + 1:stop + 1]:
         drawing.paint(upper, box)
-        drawing.paint(VIAS[(lower, upper)], box.grow(-VIA_INSET))
+        via = VIAS[upper]
+        drawing.paint(via, box.grow(-VIA_INSETS[via]))
     return box
 
 
-def centred(value):
-    return snap_down(value)
+def span(boxes):
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result
+
+
+def pad(box):
+    """A pin-sized square at the centre of a box."""
+    half = rules.PIN_LENGTH // 2
+    return Box(box.cx - half, box.cy - half, box.cx + half, box.cy + half)
+
+
+def check_width(what, layer, width, current):
+    """Refuse a power wire narrower than its current needs."""
+    need = rules.width_for_current(LAYER_NAMES[layer], current)
+    if width < need:
+        raise ValueError(f"parameter current = {current} mA needs {need} nm of {layer} for the {what}, "
+                         f"which is {width} nm")
+    return need
 
 
 class Bridge(Cell):
-    """Gate cross-coupled NMOS pair to VSS and PMOS switches to VDC.
+    """Four switches, N1 and N2 to VSS and P1 and P2 to VDC, each gate on its own pin.
 
-    N1 and N2 sit in the lower row and P1 and P2 above them, one column for
-    each AC node. The PMOS gates come out on G1 and G2 for the active-diode
-    drivers.
+    N1 and P1 form the left column (AC1) and N2 and P2 the right one (AC2),
+    with the NMOS row below. VSS runs along the bottom edge on metal3 and VDC
+    along the top edge, where a strip takes it up to metal5. Each AC node
+    leaves its column on metal4 through the gap between the rows, and the
+    gates of each column leave on metal2 at that column's outer edge, so a
+    driver can reach them without crossing VDC.
     """
 
-    ports = ("AC1", "AC2", "VDC", "VSS", "G1", "G2")
+    ports = ("AC1", "AC2", "VDC", "VSS", "G1", "G2", "GN1", "GN2")
 
-    def __init__(self, n, p, name="bridge"):
+    def __init__(self, n, p, current=rules.POWER_NET_CURRENT, name="bridge"):
         if not (isinstance(n, PowerSwitch) and not n.is_pmos):
             raise ValueError("parameter n must be an NMOS PowerSwitch")
         if not (isinstance(p, PowerSwitch) and p.is_pmos):
@@ -45,7 +67,15 @@ class Bridge(Cell):
         if n.source_first is not True or p.source_first is not False:
             raise ValueError("the bridge needs NMOS sources at the bottom and PMOS sources at the top")
         self.n, self.p = n, p
+        self.current = check_number("current", current, low=0)
+        self.ac_width = rules.width_for_current("met4", self.current)
+        if self.ac_width > rules.BRIDGE_ROW_GAP:
+            raise ValueError(f"parameter current = {self.current} mA needs an AC bus of {self.ac_width} nm, "
+                             f"wider than the {rules.BRIDGE_ROW_GAP} nm between the rows")
         super().__init__(name)
+
+    def parameters(self):
+        return (self.n.key(), self.p.key(), self.current)
 
     def children(self):
         return [self.n, self.p]
@@ -54,98 +84,117 @@ class Bridge(Cell):
         d = Drawing()
         nbox = self.n.drawing().bbox
         pbox = self.p.drawing().bbox
-        column_pitch = pbox.width + 3000
-        row_gap = 4000
+        column_pitch = pbox.width + rules.BRIDGE_COLUMN_GAP
 
         # Switches, one column each for AC1 and AC2
-        py = nbox.y1 - pbox.y0 + row_gap
+        py = nbox.y1 - pbox.y0 + rules.BRIDGE_ROW_GAP
         placed = {}
         for column in (0, 1):
             px = column * column_pitch - pbox.x0
-            pcentre = px + pbox.cx
-            nx = centred(pcentre - nbox.cx)
+            nx = snap_down(px + pbox.cx - nbox.cx)
             placed["N", column] = d.place(self.n, f"xn{column + 1}", nx, 0)
             placed["P", column] = d.place(self.p, f"xp{column + 1}", px, py)
+        left = placed["P", 0].bbox.x0 - rules.PIN_REACH
+        right = placed["P", 1].bbox.x1 + rules.PIN_REACH
+        gap = Box(left, nbox.y1, right, py + pbox.y0)
+        d.anchor("row_gap", gap)
 
-        # Supplies along the outer edges
-        supplies = {}
-        for kind, net, layer_box in (("P", "VDC", "top"), ("N", "VSS", "bottom")):
-            boxes = []
-            for column in (0, 1):
-                switch = placed[kind, column]
-                source = switch.port("S")[0]
-                ring = switch.port("B")[1 if layer_box == "top" else 0]
-                via_stack(d, source, "m2", "m3")
-                via_stack(d, ring, "m1", "m3")
-                boxes += [source, ring]
-            bus = boxes[0]
-            for box in boxes[1:]:
-                bus = bus.union(box)
-            d.paint("m3", bus)
-            d.label(net, "m3", bus)
-            supplies[net] = bus
+        # VSS along the bottom edge
+        boxes = []
+        for column in (0, 1):
+            switch = placed["N", column]
+            boxes += [via_stack(d, switch.port("S")[0], "m2", "m3"),
+                      via_stack(d, switch.port("B")[0], "m1", "m3")]
+        vss = d.paint("m3", span(boxes))
+        check_width("VSS bus", "m3", vss.height, self.current)
+        d.anchor("vss_bus", vss)
+        d.label("VSS", "m3", pad(vss))
 
-        # AC nodes: drain bars joined by metal4 straps across the row gap
-        straps = {}
+        # VDC along the top edge, up to metal5 on a strip above the rings
+        boxes = []
+        for column in (0, 1):
+            switch = placed["P", column]
+            boxes += [via_stack(d, switch.port("S")[0], "m2", "m3"),
+                      via_stack(d, switch.port("B")[1], "m1", "m3")]
+        vdc = d.paint("m3", span(boxes))
+        strip = Box(vdc.x0, vdc.y1, vdc.x1, vdc.y1 + rules.VDC_STRIP)
+        d.paint("m3", strip)
+        via_stack(d, strip, "m3", "m5")
+        check_width("VDC strip", "m3", strip.height, self.current)
+        check_width("VDC strip", "m5", strip.height, self.current)
+        cuts = rules.cuts_for_current("via4", self.current)
+        if strip.height < rules.VIA4_AREA + 2 * rules.M5_ENCLOSE_VIA4 or \
+                (strip.width - 2 * rules.M5_ENCLOSE_VIA4) // (2 * rules.VIA4_AREA) < cuts:
+            raise ValueError(f"parameter current = {self.current} mA needs {cuts} via4 cuts, "
+                             f"more than the VDC strip holds")
+        d.anchor("vdc_strip", strip)
+        d.label("VDC", "m3", pad(vdc))
+
+        # AC nodes: drain bars joined by metal4 straps, out to the column's edge
         for column, net in ((0, "AC1"), (1, "AC2")):
             ndrain = placed["N", column].port("D")[0]
             pdrain = placed["P", column].port("D")[0]
-            lower = Box(ndrain.x0, ndrain.y0, ndrain.x1, ndrain.y1 - 200)
+            lower = Box(ndrain.x0, ndrain.y0, ndrain.x1, ndrain.y1 - rules.DRAIN_M3_SETBACK)
+            upper = Box(pdrain.x0, pdrain.y0 + rules.DRAIN_M3_SETBACK, pdrain.x1, pdrain.y1)
             via_stack(d, lower, "m2", "m3")
-            via_stack(d, pdrain, "m2", "m3")
-            count = max(2, ndrain.width // (2 * STRAP))
-            step = (ndrain.width - STRAP) // (count - 1)
-            straps[net] = []
+            via_stack(d, upper, "m2", "m3")
+            count = max(2, ndrain.width // (2 * rules.AC_STRAP))
+            step = (ndrain.width - rules.AC_STRAP) // (count - 1)
+            straps = []
             for k in range(count):
-                x0 = centred(ndrain.x0 + k * step)
-                strap = d.paint("m4", Box(x0, lower.y0, x0 + STRAP, pdrain.y1))
-                d.paint("via3", Box(x0, lower.y0, x0 + STRAP, lower.y1).grow(-VIA_INSET))
-                d.paint("via3", Box(x0, pdrain.y0, x0 + STRAP, pdrain.y1).grow(-VIA_INSET))
-                straps[net].append(strap)
-            d.label(net, "m4", Box(straps[net][0].x0, lower.y1 + 500, straps[net][0].x1, lower.y1 + 1500))
+                x0 = snap_down(ndrain.x0 + k * step)
+                strap = d.paint("m4", Box(x0, lower.y0, x0 + rules.AC_STRAP, pdrain.y1))
+                d.paint("via3", Box(x0, lower.y0, x0 + rules.AC_STRAP, lower.y1).grow(-rules.VIA_INSET))
+                d.paint("via3", Box(x0, upper.y0, x0 + rules.AC_STRAP, upper.y1).grow(-rules.VIA_INSET))
+                straps.append(strap)
+                d.anchor(f"{net.lower()}_straps", strap)
+            y0 = snap_down(gap.cy - self.ac_width // 2)
+            if column == 0:
+                exit_bus = Box(left, y0, straps[-1].x1, y0 + self.ac_width)
+                pin = Box(left, exit_bus.y0, left + rules.PIN_LENGTH, exit_bus.y1)
+            else:
+                exit_bus = Box(straps[0].x0, y0, right, y0 + self.ac_width)
+                pin = Box(right - rules.PIN_LENGTH, exit_bus.y0, right, exit_bus.y1)
+            d.paint("m4", exit_bus)
+            d.label(net, "m4", pin)
 
-        # Cross-coupled NMOS gates, on metal3 through the row gap
-        gap_base = nbox.y1 + 1000
-        levels = {1: gap_base, 0: gap_base + WIRE + 1000}
-        for column, target in ((0, straps["AC2"][0]), (1, straps["AC1"][-1])):
-            gate = placed["N", column].port("G")[1]
-            reach = Box(gate.x0, gate.y0 - 60, gate.x0 + STRAP, gate.y1 + 60) if column == 0 else \
-                Box(gate.x1 - STRAP, gate.y0 - 60, gate.x1, gate.y1 + 60)
-            d.paint("m2", reach)
-            d.paint("via1", Box(reach.x0, gate.y0 + 15, reach.x1, gate.y1 - 15).grow(-VIA_INSET, 0))
-            d.paint("m3", reach)
-            d.paint("via2", reach.grow(-VIA_INSET))
-            y = levels[column]
-            jog = Box(reach.x0, reach.y0, reach.x1, y + WIRE)
-            d.paint("m3", jog)
-            run = Box(min(jog.x0, target.x0), y, max(jog.x1, target.x1), y + WIRE)
-            d.paint("m3", run)
-            d.paint("via3", Box(target.x0, y, target.x1, y + WIRE).grow(-VIA_INSET))
-
-        # PMOS gates to their pins
-        for column, net in ((0, "G1"), (1, "G2")):
-            gate = placed["P", column].port("G")[1]
-            d.paint("m1", gate)
-            d.label(net, "m1", gate)
+        # Gates out to the column's edge on metal2
+        for column, kind, index, net in ((0, "N", 1, "GN1"), (1, "N", 1, "GN2"),
+                                         (0, "P", 0, "G1"), (1, "P", 0, "G2")):
+            gate = placed[kind, column].port("G")[index]
+            if column == 0:
+                end = Box(gate.x0, gate.y0, gate.x0 + rules.AC_STRAP, gate.y1)
+                wire = Box(left, gate.y0 - rules.GATE_WIRE_OVERHANG, end.x1, gate.y1 + rules.GATE_WIRE_OVERHANG)
+                pin = Box(left, wire.y0, left + rules.PIN_LENGTH, wire.y1)
+            else:
+                end = Box(gate.x1 - rules.AC_STRAP, gate.y0, gate.x1, gate.y1)
+                wire = Box(end.x0, gate.y0 - rules.GATE_WIRE_OVERHANG, right, gate.y1 + rules.GATE_WIRE_OVERHANG)
+                pin = Box(right - rules.PIN_LENGTH, wire.y0, right, wire.y1)
+            d.paint("m2", wire)
+            inset = (gate.height - rules.VIA1_AREA) // 2
+            d.paint("via1", Box(end.x0, gate.y0 + inset, end.x1, gate.y1 - inset).grow(-rules.VIA_INSET, 0))
+            d.label(net, "m2", pin)
         return d
 
     def devices(self):
         return [
-            "XN1 AC1 AC2 VSS VSS " + self.n.name,
-            "XN2 AC2 AC1 VSS VSS " + self.n.name,
+            "XN1 AC1 GN1 VSS VSS " + self.n.name,
+            "XN2 AC2 GN2 VSS VSS " + self.n.name,
             "XP1 AC1 G1 VDC VDC " + self.p.name,
             "XP2 AC2 G2 VDC VDC " + self.p.name,
         ]
 
 
 class Storage(Cell):
-    """C_top, from VDC to VMID."""
+    """C_top, from VDC to VMID, with its top plates on a metal5 plane."""
 
     ports = ("VDC", "VMID")
 
     def __init__(self, array, name="storage"):
         if not isinstance(array, MimArray):
             raise ValueError("parameter array must be a MimArray")
+        if array.top != "m5":
+            raise ValueError("parameter array must have its top plates on metal5 (top='m5')")
         self.array = array
         super().__init__(name)
 
@@ -155,24 +204,30 @@ class Storage(Cell):
     def draw(self):
         d = Drawing()
         placed = d.place(self.array, "xc", 0, 0)
-        for net, port, layer in (("VDC", "TOP", "m4"), ("VMID", "BOT", "m3")):
-            for box in placed.port(port):
-                d.paint(layer, box)
-            d.label(net, layer, placed.port(port)[0])
-        for box in placed.port("TOP")[1:]:
-            d.mark("VDC", box)
+        plane = placed.port("TOP")[0]
+        d.paint("m5", plane)
+        d.label("VDC", "m5", plane)
+        bottom = placed.port("BOT")[0]
+        d.paint("m3", bottom)
+        d.label("VMID", "m3", bottom)
+        d.anchor("plate", placed.bbox)
         return d
 
     def devices(self):
         return [f"XC VDC VMID {self.array.name}"]
 
 
-class Rectifier(Cell):
-    """Bridge and storage, with VMID tied to VSS in bridge mode."""
+class PowerPath(Cell):
+    """Bridge over the storage array, with VMID on VSS as in bridge mode.
 
-    ports = ("AC1", "AC2", "VDC", "VSS", "G1", "G2")
+    VSS runs from the bridge's bottom edge straight into the bottom plate on
+    metal3, and VDC from the bridge's top strip over the bridge onto the
+    array's metal5 plane.
+    """
 
-    def __init__(self, bridge, storage, name="rectifier"):
+    ports = Bridge.ports
+
+    def __init__(self, bridge, storage, name="power_path"):
         if not isinstance(bridge, Bridge):
             raise ValueError("parameter bridge must be a Bridge")
         if not isinstance(storage, Storage):
@@ -185,37 +240,89 @@ class Rectifier(Cell):
 
     def draw(self):
         d = Drawing()
-        bbox = self.bridge.drawing().bbox
         sbox = self.storage.drawing().bbox
-        bridge = d.place(self.bridge, "xbridge", -bbox.x0, -bbox.y0)
-        storage = d.place(self.storage, "xstorage", bbox.width + 6000 - sbox.x0, -sbox.y0)
+        storage = d.place(self.storage, "xstorage", -sbox.x0, -sbox.y0)
+        plate = storage.anchor("plate")[0]
+        plane = storage.port("VDC")[0]
+        bbox = self.bridge.drawing().bbox
+        bridge = d.place(self.bridge, "xbridge", snap_down(plate.cx - bbox.cx),
+                         plate.y1 + rules.STORAGE_GAP - bbox.y0)
+        current = self.bridge.current
 
-        # VSS on metal3 into the bottom plate
-        vss = bridge.port("VSS")[0]
-        vmid = storage.port("VMID")[0]
-        d.paint("m3", Box(vss.x0, vss.y0, vmid.x0 + 1000, vss.y0 + 3000))
-        d.paint("m3", Box(vmid.x0, vss.y0, vmid.x0 + 1000, vmid.y1))
+        # VSS into the bottom plate
+        bus = bridge.anchor("vss_bus")[0]
+        tie = d.paint("m3", Box(bus.x0, plate.y1 - rules.M3_ENCLOSE_CAPM, bus.x1, bus.y1))
+        check_width("VSS tie", "m3", tie.width, current)
+        d.anchor("vss_tie", tie)
 
-        # VDC on metal4 into the top-plate feed
-        vdc = bridge.port("VDC")[0]
-        feed = storage.port("VDC")[1]
-        tap = Box(vdc.x1 - 3000, vdc.y0, vdc.x1, vdc.y1)
-        d.paint("via3", tap.grow(-VIA_INSET))
-        x_jog = bridge.bbox.x1 + 2000
-        d.paint("m4", Box(tap.x0, tap.y0, x_jog + 2000, tap.y1))
-        d.paint("m4", Box(x_jog, min(feed.y0, tap.y0), x_jog + 2000, max(feed.y1, tap.y1)))
-        d.paint("m4", Box(x_jog, feed.y0, feed.x1, feed.y1))
+        # VDC from the strip onto the plane
+        strip = bridge.anchor("vdc_strip")[0]
+        feed = d.paint("m5", Box(strip.x0, plane.y1 - rules.PIN_LENGTH, strip.x1, strip.y1))
+        check_width("VDC feed", "m5", feed.width, current)
+        d.anchor("vdc_feed", feed)
 
         # Pins
         for net in self.ports:
             box = bridge.port(net)[0]
-            layer = {"AC1": "m4", "AC2": "m4", "VDC": "m3", "VSS": "m3", "G1": "m1", "G2": "m1"}[net]
+            layer = bridge.layer(net)
+            d.paint(layer, box)
+            d.label(net, layer, box)
+        for name in ("row_gap", "ac1_straps", "ac2_straps"):
+            for box in bridge.anchor(name):
+                d.anchor(name, box)
+        return d
+
+    def devices(self):
+        return [
+            f"XB {' '.join(self.ports)} {self.bridge.name}",
+            f"XS VDC VSS {self.storage.name}",
+        ]
+
+
+class Rectifier(Cell):
+    """The power path with the NMOS gates cross-coupled, until their drivers exist."""
+
+    ports = ("AC1", "AC2", "VDC", "VSS", "G1", "G2")
+
+    def __init__(self, power_path, name="rectifier"):
+        if not isinstance(power_path, PowerPath):
+            raise ValueError("parameter power_path must be a PowerPath")
+        self.power_path = power_path
+        super().__init__(name)
+
+    def children(self):
+        return [self.power_path]
+
+    def draw(self):
+        d = Drawing()
+        power = d.place(self.power_path, "xpower", 0, 0)
+        gap = power.anchor("row_gap")[0]
+
+        # Cross-coupled NMOS gates, on metal3 through the gap between the rows
+        low = gap.y0 + rules.CROSS_MARGIN
+        high = gap.y1 - rules.CROSS_MARGIN - rules.CROSS_WIRE
+        for gate, target, level in (("GN1", "AC2", low), ("GN2", "AC1", high)):
+            pin = power.port(gate)[0]
+            straps = sorted(power.anchor(f"{target.lower()}_straps"), key=lambda box: abs(box.cx - pin.cx))
+            strap = straps[0]
+            d.paint("m3", pin)
+            d.paint("via2", pin.grow(-rules.VIA_INSET))
+            if pin.cx < strap.cx:
+                riser = Box(pin.x0, pin.y0, pin.x0 + rules.CROSS_WIRE, level + rules.CROSS_WIRE)
+            else:
+                riser = Box(pin.x1 - rules.CROSS_WIRE, pin.y0, pin.x1, level + rules.CROSS_WIRE)
+            d.paint("m3", riser)
+            run = Box(min(riser.x0, strap.x0), level, max(riser.x1, strap.x1), level + rules.CROSS_WIRE)
+            d.paint("m3", run)
+            d.paint("via3", Box(strap.x0, level, strap.x1, level + rules.CROSS_WIRE).grow(-rules.VIA_INSET))
+
+        # Pins
+        for net in self.ports:
+            box = power.port(net)[0]
+            layer = power.layer(net)
             d.paint(layer, box)
             d.label(net, layer, box)
         return d
 
     def devices(self):
-        return [
-            f"XB AC1 AC2 VDC VSS G1 G2 {self.bridge.name}",
-            f"XS VDC VSS {self.storage.name}",
-        ]
+        return [f"XP AC1 AC2 VDC VSS G1 G2 AC2 AC1 {self.power_path.name}"]

@@ -1,24 +1,26 @@
 # The front end's cells and the primitives' signed-off sizes
 
-from .cells import Bridge, Rectifier, Storage
+from . import rules
+from .cells import Bridge, PowerPath, Rectifier, Storage
 from .primitives import MimArray, PowerSwitch
 
 
 def bridge_switches():
     return {
-        "n": PowerSwitch("nfet_g5v0d10v5", w=200, fingers=20, current=20, source_first=True),
-        "p": PowerSwitch("pfet_g5v0d10v5", w=400, fingers=40, current=20, source_first=False),
+        "n": PowerSwitch("nfet_g5v0d10v5", w=200, fingers=20, current=rules.SWITCH_CURRENT, source_first=True),
+        "p": PowerSwitch("pfet_g5v0d10v5", w=400, fingers=40, current=rules.SWITCH_CURRENT, source_first=False),
     }
 
 
 def storage_array():
-    return MimArray(unit=30, rows=10, columns=11)
+    return MimArray(unit=30, rows=10, columns=11, top="m5")
 
 
 def front_end():
     bridge = Bridge(**bridge_switches())
     storage = Storage(storage_array())
-    return [bridge, storage, Rectifier(bridge, storage)]
+    power_path = PowerPath(bridge, storage)
+    return [bridge, storage, power_path, Rectifier(power_path)]
 
 
 def primitives():

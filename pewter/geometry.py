@@ -92,6 +92,14 @@ class Placement:
         """The boxes of a child's port, moved to the parent's coordinates."""
         return [box.shift(self.dx, self.dy) for box in self.cell.drawing().ports[name]]
 
+    def anchor(self, name):
+        """The boxes of a child's anchor, moved to the parent's coordinates."""
+        return [box.shift(self.dx, self.dy) for box in self.cell.drawing().anchors[name]]
+
+    def layer(self, name):
+        """The layer on which the child labels a port."""
+        return self.cell.drawing().layers[name]
+
 
 @dataclass
 class Drawing:
@@ -101,6 +109,8 @@ class Drawing:
     labels: list = field(default_factory=list)
     placements: list = field(default_factory=list)
     ports: dict = field(default_factory=dict)
+    anchors: dict = field(default_factory=dict)
+    layers: dict = field(default_factory=dict)
 
     def paint(self, layer, box):
         self.shapes.append(Shape(layer, box))
@@ -119,10 +129,15 @@ class Drawing:
         self.labels.append(Label(text, layer, box, port))
         if port:
             self.ports.setdefault(text, []).append(box)
+            self.layers.setdefault(text, layer)
 
     def mark(self, text, box):
         """Record a port's box without a label, for a parent to connect to."""
         self.ports.setdefault(text, []).append(box)
+
+    def anchor(self, name, box):
+        """Record a box that a parent can build on, such as a gap or a strap."""
+        self.anchors.setdefault(name, []).append(box)
 
     def place(self, cell, name, dx, dy):
         placement = Placement(cell, name, dx, dy)

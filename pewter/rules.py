@@ -17,9 +17,13 @@ KITS = ("sky130A",)
 LICON = 170
 MCON = 170
 VIA1_AREA = 260
-VIA2_AREA = 280
 VIA3_AREA = 320
-MIMCC_AREA = 320
+VIA4_AREA = 1180
+
+# Via1 cuts as Magic writes them from a contact area
+VIA1_CUT = 150
+VIA1_BORDER = 55
+VIA1_CUT_SPACE = 170
 
 # Enclosures and spacings used by the drawings
 DIFF_ENCLOSE_LICON = 60
@@ -35,13 +39,26 @@ DIFF_TO_TAP = 600
 BAR_TO_TAP = 400
 NWELL_ENCLOSE = 400
 M1_SPACE = 140
-M2_SPACE = 140
 BAR_SPACE = 400
 RING_METAL = 410
-M3_SPACE = 300
-M4_SPACE = 300
-M3_MIN_WIDTH = 300
-M4_MIN_WIDTH = 300
+M3_WIDE_SPACE = 400
+M5_ENCLOSE_VIA4 = 120
+
+# Bridge rows and columns, between the switches' outer rings
+BRIDGE_ROW_GAP = 4000
+BRIDGE_COLUMN_GAP = 3000
+
+# Wiring of the front-end cells
+VIA_INSET = 45
+GATE_WIRE_OVERHANG = 60
+AC_STRAP = 2000
+PIN_REACH = 500
+PIN_LENGTH = 1000
+CROSS_WIRE = 600
+CROSS_MARGIN = 300
+VDC_STRIP = 3000
+DRAIN_M3_SETBACK = 200
+STORAGE_GAP = 2000
 
 # MIM capacitor (cap_mim_m3_1)
 CAPM_MIN = 2000
@@ -49,6 +66,10 @@ CAPM_MAX = 30000
 CAPM_SPACE = 1600
 M3_ENCLOSE_CAPM = 200
 CAPM_ENCLOSE_MIMCC = 200
+MIM_STRAP = 2000
+MIM_FEED = 1000
+MIM_TIE = 4000
+MIM_TIE_REACH = 1000
 MIM_AREA_FF_PER_UM2 = 2.0
 MIM_PERIMETER_FF_PER_UM = 0.19
 
@@ -61,13 +82,24 @@ CURRENT_DENSITY = {
     "met2": 6.1,
     "met3": 14.9,
     "met4": 14.9,
+    "met5": 22.34,
     "mcon": 0.36,
     "via1": 0.29,
     "via2": 0.48,
     "via3": 0.48,
+    "via4": 2.49,
 }
 
-MIN_WIDTH_NM = {"met1": 140, "met2": 140, "met3": 300, "met4": 300}
+MIN_WIDTH_NM = {"met1": 140, "met2": 140, "met3": 300, "met4": 300, "met5": 1600}
+
+# Sheet resistance at the typical corner in Ohm per square, from the same
+# technology LEF (LAYER sections, RESISTANCE RPERSQ)
+SHEET_OHM = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
+
+# RMS current of each power net between the switches and the storage, in mA.
+# Worst case of the passive bridge at 5 V peak into 0.3 kOhm (docs/bridge.md).
+POWER_NET_CURRENT = 30
+SWITCH_CURRENT = 25
 
 
 def _current(value):
@@ -93,3 +125,4 @@ def cuts_for_current(layer, current_ma):
     if layer not in CURRENT_DENSITY or layer in MIN_WIDTH_NM:
         raise ValueError(f"no cut rule for layer {layer!r}")
     return max(1, math.ceil(round(current / CURRENT_DENSITY[layer], 6)))
+

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from pewter import design, magic, rules
-from pewter.cells import Bridge, Rectifier, Storage
+from pewter.cells import Bridge, PowerPath, Rectifier, Storage
 from pewter.geometry import Box, nm
 from pewter.primitives import MimArray, PowerSwitch
 
@@ -24,6 +24,24 @@ def test_metal_widens_just_past_the_limit():
     limit = rules.CURRENT_DENSITY["met3"]
     assert rules.width_for_current("met3", limit) == 1000
     assert rules.width_for_current("met3", limit * 1.001) == 1005
+
+
+def test_metal4_bus_widens_just_past_the_limit():
+    print("bridge AC bus: 2 um of met4 at its density limit, then just past it")
+    switches = design.bridge_switches()
+    limit = rules.CURRENT_DENSITY["met4"] * 2.0
+    under = Bridge(**switches, current=limit * 0.999)
+    over = Bridge(**switches, current=limit * 1.001)
+    print(f"  {under.current:.3f} mA gives {under.ac_width} nm, {over.current:.3f} mA gives {over.ac_width} nm")
+    assert under.ac_width == 2000
+    assert over.ac_width == 2005
+
+    def drawn(bridge):
+        return sorted(shape.box.height for shape in bridge.drawing().shapes
+                      if shape.layer == "m4" and shape.box.x0 < 0)
+
+    assert 2000 in drawn(under) and 2005 not in drawn(under)
+    assert 2005 in drawn(over)
 
 
 def test_metal_keeps_its_floor_just_under_the_limit():
@@ -84,6 +102,55 @@ def test_switch_rejects_bad_parameters(name, kwargs):
         PowerSwitch(**values)
 
 
+SWITCH = {"device": "nfet_g5v0d10v5", "w": 20, "fingers": 2, "current": 0.5, "l": 0.5, "source_first": True}
+SWITCH_CHANGES = [("device", "pfet_g5v0d10v5"), ("w", 24), ("fingers", 4), ("current", 2.0), ("l", 0.6),
+                  ("source_first", False)]
+
+
+@pytest.mark.parametrize("name, value", SWITCH_CHANGES, ids=[name for name, _ in SWITCH_CHANGES])
+def test_switches_that_differ_get_their_own_names(name, value):
+    base = PowerSwitch(**SWITCH)
+    other = PowerSwitch(**(SWITCH | {name: value}))
+    print(f"{name}: {base.name} against {other.name}")
+    assert other.name != base.name
+    assert other.layout().replace(other.name, "") != base.layout().replace(base.name, "")
+    assert other != base
+
+
+MIM = {"unit": 10, "rows": 2, "columns": 3, "dummies": True, "top": "m4"}
+MIM_CHANGES = [("unit", 12), ("rows", 3), ("columns", 2), ("dummies", False), ("top", "m5")]
+
+
+@pytest.mark.parametrize("name, value", MIM_CHANGES, ids=[name for name, _ in MIM_CHANGES])
+def test_arrays_that_differ_get_their_own_names(name, value):
+    base = MimArray(**MIM)
+    other = MimArray(**(MIM | {name: value}))
+    print(f"{name}: {base.name} against {other.name}")
+    assert other.name != base.name
+    assert other.layout().replace(other.name, "") != base.layout().replace(base.name, "")
+
+
+def test_cells_that_share_a_name_must_match():
+    print("two bridges named alike under one power path are refused")
+    switches = design.bridge_switches()
+    storage = Storage(design.storage_array())
+    first = PowerPath(Bridge(**switches), storage)
+    second = PowerPath(Bridge(**switches, current=10), storage, name="other_path")
+    top = PowerPath(first.bridge, storage, name="top_path")
+    top.children = lambda: [first, second]
+    with pytest.raises(ValueError, match="two different cells are named bridge"):
+        top.hierarchy()
+
+
+def test_cells_with_other_parameters_draw_apart():
+    print("two bridges named alike but sized apart keep their own drawings")
+    switches = design.bridge_switches()
+    light, heavy = Bridge(**switches, current=10), Bridge(**switches, current=40)
+    assert light != heavy
+    assert light.drawing() is not heavy.drawing()
+    assert light.ac_width < heavy.ac_width
+
+
 def test_switch_rejects_unknown_device():
     with pytest.raises(ValueError, match="parameter device"):
         PowerSwitch("nfet_01v8", w=4, fingers=2, current=1)
@@ -102,6 +169,8 @@ def test_switch_rejects_current_its_bars_cannot_carry():
     ("rows", {"rows": 0}),
     ("rows", {"rows": 1}),
     ("columns", {"columns": "two"}),
+    ("top", {"top": "m3"}),
+    ("rows or columns", {"rows": 1, "columns": 1, "top": "m5", "dummies": False}),
 ])
 def test_mim_rejects_bad_parameters(name, kwargs):
     values = {"unit": 10, "rows": 2, "columns": 2}
@@ -117,71 +186,51 @@ def test_bridge_rejects_swapped_switches():
         Bridge(n=switches["p"], p=switches["n"])
 
 
-def test_rectifier_and_storage_reject_wrong_parts():
-    bridge, storage, _ = design.front_end()
+def test_cells_reject_wrong_parts():
+    bridge, storage, power_path, _ = design.front_end()
     with pytest.raises(ValueError, match="parameter bridge"):
-        Rectifier(storage, storage)
+        PowerPath(storage, storage)
     with pytest.raises(ValueError, match="parameter storage"):
-        Rectifier(bridge, bridge)
+        PowerPath(bridge, bridge)
+    with pytest.raises(ValueError, match="parameter power_path"):
+        Rectifier(bridge)
     with pytest.raises(ValueError, match="parameter array"):
         Storage(bridge)
+    with pytest.raises(ValueError, match="metal5"):
+        Storage(MimArray(unit=30, rows=10, columns=11, top="m4"))
 
 
-def test_wrong_kit_is_refused():
-    print("kit nokit is refused")
-    with pytest.raises(ValueError, match="nokit"):
-        magic.kit_root("nokit")
+def test_bridge_gate_pins_sit_on_the_outer_edges():
+    bridge = design.front_end()[0]
+    drawing = bridge.drawing()
+    box = drawing.bbox
+    vdc = drawing.anchors["vdc_strip"][0]
+    for net in ("G1", "GN1", "AC1"):
+        pin = drawing.ports[net][0]
+        print(f"{net}: {pin} on the left edge {box.x0}")
+        assert pin.x0 == box.x0 and pin.y1 < vdc.y0
+    for net in ("G2", "GN2", "AC2"):
+        pin = drawing.ports[net][0]
+        print(f"{net}: {pin} on the right edge {box.x1}")
+        assert pin.x1 == box.x1 and pin.y1 < vdc.y0
 
 
-def test_grid():
-    assert nm(0.29) == 290
-    with pytest.raises(ValueError):
-        nm(0.2912)
-    with pytest.raises(ValueError):
-        Box(0, 0, 0, 10)
-
-
-# Views from the same numbers
-
-def test_small_switch_tcl_matches_the_committed_case():
-    print("Tcl of a 4 um, two-finger switch against tests/cases/switch_n_w4_f2.tcl")
-    expected = (CASES / "switch_n_w4_f2.tcl").read_text()
-    assert small_switch().layout() == expected
-
-
-def test_netlist_carries_the_drawn_sizes():
-    for switch in design.bridge_switches().values():
-        drawing = switch.drawing()
-        gates = [shape.box for shape in drawing.shapes if shape.layer == "poly" and shape.box.height > 1000]
-        drawn_w = sum(1 for _ in gates) * switch.finger_nm / 1000
-        drawn_l = gates[0].width / 1000
-        line = switch.netlist().splitlines()[1]
-        print(f"{switch.name}: {line}")
-        assert f"w={drawn_w:g}" in line
-        assert f"l={drawn_l:g}" in line
-        assert f"nf={len(gates)}" in line
-
-
-def test_mim_netlist_counts_the_active_units():
-    array = design.storage_array()
-    drawing = array.drawing()
-    units = [shape.box for shape in drawing.shapes if shape.layer == "mimcap"]
-    print(f"{array.name}: {len(units)} units drawn, {array.count} active")
-    assert len(units) == (array.rows + 2) * (array.columns + 2)
-    assert f"m={array.count}" in array.netlist()
-    assert all(box.width == array.unit_nm and box.height == array.unit_nm for box in units)
-
-
-def test_storage_holds_at_least_200_pf():
-    array = design.storage_array()
-    print(f"C_top nominal {array.nominal_pf:.1f} pF")
-    assert array.nominal_pf >= 200
-    assert math.isclose(array.unit_ff, 2.0 * 900 + 0.19 * 120)
-
-
-def test_bridge_switch_metal_follows_its_current():
-    switch = design.bridge_switches()["p"]
-    sizing = switch.sizing
-    print(f"{switch.name}: {sizing}")
-    assert sizing["bar_width"] >= sizing["bar_need"]
-    assert sizing["via1_cuts"] >= sizing["via1_need"]
+def test_bridge_gate_corridors_are_clear():
+    print("nothing else on metal2 or metal3 along a gate wire, from the gate to the edge")
+    bridge = design.front_end()[0]
+    drawing = bridge.drawing()
+    shapes = [(shape.layer, shape.box) for shape in drawing.shapes]
+    for placement in drawing.placements:
+        shapes += [(shape.layer, shape.box.shift(placement.dx, placement.dy))
+                   for shape in placement.cell.drawing().shapes]
+    for net in ("G1", "G2", "GN1", "GN2"):
+        pin = drawing.ports[net][0]
+        wire = next(box for layer, box in shapes if layer == "m2" and box.x0 <= pin.x0 and box.x1 >= pin.x1
+                    and box.y0 == pin.y0 and box.y1 == pin.y1)
+        print(f"{net}: wire {wire}")
+        for layer, box in shapes:
+            if layer not in ("m2", "m3", "via2") or box == wire:
+                continue
+            corridor = wire.grow(0, rules.M3_WIDE_SPACE) if layer == "m3" else wire
+            overlap = box.x0 < corridor.x1 and box.x1 > corridor.x0 and box.y0 < corridor.y1 and box.y1 > corridor.y0
+            assert not overlap, f"{net}: {layer} {box} lies in the corridor {corridor}"

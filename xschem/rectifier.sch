@@ -4,20 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {Rectifier, VMID tied to VSS in bridge mode} 40 -480 0 0 0.4 0.4 {}
+T {Rectifier, NMOS gates cross-coupled until their drivers exist} 40 -480 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 80 -400 0 0 {name=p1 lab=AC1}
 C {devices/iopin.sym} 80 -370 0 0 {name=p2 lab=AC2}
 C {devices/iopin.sym} 80 -340 0 0 {name=p3 lab=VDC}
 C {devices/iopin.sym} 80 -310 0 0 {name=p4 lab=VSS}
 C {devices/ipin.sym} 100 -260 0 0 {name=p5 lab=G1}
 C {devices/ipin.sym} 100 -230 0 0 {name=p6 lab=G2}
-C {bridge.sym} 400 -200 0 0 {name=XB}
+C {power_path.sym} 400 -200 0 0 {name=XP}
 C {devices/lab_pin.sym} 310 -240 0 0 {name=l1 lab=AC1}
 C {devices/lab_pin.sym} 310 -220 0 0 {name=l2 lab=AC2}
 C {devices/lab_pin.sym} 490 -240 0 1 {name=l3 lab=VDC}
-C {devices/lab_pin.sym} 490 -160 0 1 {name=l4 lab=VSS}
+C {devices/lab_pin.sym} 490 -120 0 1 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} 310 -180 0 0 {name=l5 lab=G1}
 C {devices/lab_pin.sym} 310 -160 0 0 {name=l6 lab=G2}
-C {storage.sym} 640 -200 0 0 {name=XS}
-C {devices/lab_pin.sym} 640 -260 0 1 {name=l7 lab=VDC}
-C {devices/lab_pin.sym} 640 -140 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 310 -140 0 0 {name=l7 lab=AC2}
+C {devices/lab_pin.sym} 310 -120 0 0 {name=l8 lab=AC1}

@@ -15,7 +15,7 @@ class PowerSwitch(Cell):
 
     ports = ("D", "G", "S", "B")
 
-    def __init__(self, device, w, fingers, current, l=0.5, source_first=True, name=None):
+    def __init__(self, device, w, fingers, current, l=0.5, source_first=True):
         if device not in rules.DEVICES:
             raise ValueError(f"parameter device must be one of {', '.join(rules.DEVICES)}, not {device!r}")
         limits = rules.DEVICES[device]
@@ -35,8 +35,13 @@ class PowerSwitch(Cell):
         except ValueError as error:
             raise ValueError(f"parameter w or l: {error}") from None
         kind = "n" if device.startswith("n") else "p"
-        super().__init__(name or f"switch_{kind}_w{self.w:g}_f{self.fingers}".replace(".", "p"))
+        order = "s" if self.source_first else "d"
+        name = f"switch_{kind}_w{self.w:g}_l{self.l:g}_f{self.fingers}_i{self.current:g}_{order}"
+        super().__init__(name.replace(".", "p"))
         self.sizing = self._size_metal()
+
+    def parameters(self):
+        return (self.device, self.w, self.l, self.fingers, self.current, self.source_first)
 
     @property
     def is_pmos(self):
@@ -57,7 +62,8 @@ class PowerSwitch(Cell):
             raise ValueError(f"parameter current = {self.current} mA needs metal2 bars of "
                              f"{bar_width} nm, but fingers of {self.finger_w} um leave {room} nm")
         cuts_needed = rules.cuts_for_current("via1", per_strip)
-        cut_rows = (room - 2 * rules.METAL_ENCLOSE_VIA - 2 * 55 + 170) // 320
+        span = room - 2 * rules.METAL_ENCLOSE_VIA - 2 * rules.VIA1_BORDER
+        cut_rows = (span + rules.VIA1_CUT_SPACE) // (rules.VIA1_CUT + rules.VIA1_CUT_SPACE)
         if cut_rows < cuts_needed:
             raise ValueError(f"parameter current = {self.current} mA needs {cuts_needed} via1 cuts "
                              f"a strip, but the bar holds {cut_rows}")
@@ -83,7 +89,8 @@ class PowerSwitch(Cell):
             d.paint("poly", Box(x0, bar_lo.y1, x0 + L, bar_hi.y0))
         for bar in (bar_lo, bar_hi):
             d.paint("poly", bar)
-            pc = Box(bar.x0 + rules.POLY_ENCLOSE_PC, bar.cy - 85, bar.x1 - rules.POLY_ENCLOSE_PC, bar.cy + 85)
+            pc = Box(bar.x0 + rules.POLY_ENCLOSE_PC, bar.cy - rules.LICON // 2,
+                     bar.x1 - rules.POLY_ENCLOSE_PC, bar.cy + rules.LICON // 2)
             d.paint("pc", pc)
             d.paint("li", pc.grow(rules.LI_ENCLOSE_LICON, 0))
             d.paint("mcon", pc)
@@ -96,7 +103,7 @@ class PowerSwitch(Cell):
         strips = {"S": [], "D": []}
         for j in range(self.fingers + 1):
             cx = j * pitch + SD // 2
-            cut = Box(cx - 85, rules.DIFF_ENCLOSE_LICON, cx + 85, WF - rules.DIFF_ENCLOSE_LICON)
+            cut = Box(cx - rules.LICON // 2, rules.DIFF_ENCLOSE_LICON, cx + rules.LICON // 2, WF - rules.DIFF_ENCLOSE_LICON)
             d.paint(contact, cut)
             d.paint("li", cut.grow(0, rules.LI_ENCLOSE_LICON))
             d.paint("mcon", cut)
@@ -112,8 +119,8 @@ class PowerSwitch(Cell):
             d.paint("m2", bar)
             for cx in strips[net]:
                 half = max(rules.VIA1_AREA, strip_w - 2 * rules.METAL_ENCLOSE_VIA) // 2
-                d.paint("via1", Box(cx - half, bar.y0 + rules.METAL_ENCLOSE_VIA,
-                                    cx + half, bar.y1 - rules.METAL_ENCLOSE_VIA))
+                d.paint("via1", Box(max(cx - half, bar.x0), bar.y0 + rules.METAL_ENCLOSE_VIA,
+                                    min(cx + half, bar.x1), bar.y1 - rules.METAL_ENCLOSE_VIA))
             d.label(net, "m2", bar)
 
         # Body ring

@@ -1,5 +1,5 @@
-# switch_n_w4_f2, drawn by pewter (PowerSwitch)
-load switch_n_w4_f2 -silent
+# switch_n_w4_l0p5_f2_i0p5_s, drawn by pewter (PowerSwitch)
+load switch_n_w4_l0p5_f2_i0p5_s -silent
 select top cell
 erase *
 box 0.000um 0.000um 1.870um 2.000um
@@ -114,4 +114,4 @@ port make
 box -0.980um -1.450um 2.850um -1.040um
 label B FreeSans 0.2um 0 0 0 c m1
 port make
-save switch_n_w4_f2
+save switch_n_w4_l0p5_f2_i0p5_s
