@@ -1,19 +1,16 @@
 MIM bench: capacitance of the unit array against its unit count times one kit unit
-* TOP is driven with 1 V of AC at 1 MHz and BOT is grounded; one bare kit unit
-* of the same size is driven beside it. C = Im(I) / (2 pi f V), and the bench
-* prints cap_error_pct = 100 * |Carray - count * Cunit| / (count * Cunit).
 .param unit=30
 .csparam count=110
 
+* Drive the array and one bare unit
 Vtop top 0 dc 0 ac 1
-Xarray top 0 mim_u30_r10_c11
+Xarray top 0 mim_u30_r10_c11_ring_m5
 Vunit tu 0 dc 0 ac 1
 Xunit tu 0 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 
 .save i(vtop) i(vunit)
 
-* ngspice's i(source) flows into the + terminal, so the current into each
-* capacitor is -i(source).
+* ngspice's i(source) flows into the + terminal, so each capacitor takes -i(source).
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

@@ -1,29 +1,23 @@
 Switch bench: on-resistance of each power switch against a bare kit device of its size
-* Each switch cell and a bare kit device of the same w, l and nf are driven
-* fully on (|Vgs| = vdd, 3.3 V at every corner), body at source, with 50 mV
-* from drain to source, at the DC operating point. Each switch prints
-* metal_share_pct = 100 * (Rcell - Rbare) / Rbare: the on-resistance that the
-* extracted wiring adds, as a share of the devices' own.
 .param vdd=3.3 vds=50m
 
-* NMOS switch: source and body at 0, gate at vdd, drain at vds
+* NMOS cell and bare device
 Vgn gn 0 {vdd}
 Vdn_cell dn_cell 0 {vds}
-Xn_cell dn_cell gn 0 0 switch_n_w200_f20
+Xn_cell dn_cell gn 0 0 switch_n_w200_l0p5_f20_i25_s
 Vdn_bare dn_bare 0 {vds}
 Xn_bare dn_bare gn 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20
 
-* PMOS switch: source and body at vdd, gate at 0, drain vds below the source
+* PMOS cell and bare device
 Vsp sp 0 {vdd}
 Vdp_cell dp_cell 0 {vdd-vds}
-Xp_cell dp_cell 0 sp sp switch_p_w400_f40
+Xp_cell dp_cell 0 sp sp switch_p_w400_l0p5_f40_i25_d
 Vdp_bare dp_bare 0 {vdd-vds}
 Xp_bare dp_bare 0 sp sp sky130_fd_pr__pfet_g5v0d10v5 w=400 l=0.5 nf=40
 
 .save v(dn_cell) v(dn_bare) v(sp) v(dp_cell) v(dp_bare) i(vdn_cell) i(vdn_bare) i(vdp_cell) i(vdp_bare)
 
-* ngspice's i(source) flows into the source's + terminal: the NMOS drain
-* sources deliver their current (negative i), the PMOS ones take it.
+* ngspice's i(source) flows into the + terminal, so the NMOS drain sources read negative.
 .control
 set num_threads=1
 op

@@ -10,8 +10,9 @@ from pewter import design
 ROOT = Path(__file__).resolve().parent.parent
 
 BENCHES = ROOT / "benches"
-DECKS = {"bridge": ["rectifier"], "heavy": ["rectifier"], "passive": ["rectifier"], "switch": ["switch_n_w200_f20", "switch_p_w400_f40"],
-         "mim": ["mim_u30_r10_c11"]}
+DECKS = {"bridge": ["rectifier"], "heavy": ["rectifier"], "passive": ["rectifier"], "esr": ["power_path"],
+         "switch": ["switch_n_w200_l0p5_f20_i25_s", "switch_p_w400_l0p5_f40_i25_d"],
+         "mim": ["mim_u30_r10_c11_ring_m5"]}
 
 
 def text_of(path, seen=()):
