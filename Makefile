@@ -20,7 +20,7 @@ PEWTER_SOURCES := $(shell find pewter -name '*.py' -o -name '*.j2')
 XSCHEM_HOME := $(BUILD)/xschem/home
 XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layouts schematics test clean check-kit
+.PHONY: all layouts schematics test clean check-kit wire-study
 
 all: layouts schematics
 
@@ -66,6 +66,14 @@ test: all
 		signoff run $$config || { echo "signoff run $$config exited $$?"; status=1; }; \
 	done; \
 	exit $$status
+
+# Bridge and heavy benches at tt with the rectifier's wire resistance, outside CI
+STUDY := $(BUILD)/study
+wire-study: all
+	mkdir -p $(STUDY)
+	sed -e 's|^include = |name = "frontend"\ninclude = |' \
+		-e '/^name = "rectifier"$$/a parasitics = "rc"' signoff/frontend.toml > $(STUDY)/frontend_rc.toml
+	for bench in bridge heavy; do signoff sim $(STUDY)/frontend_rc.toml $$bench --corner tt; done
 
 clean:
 	rm -rf $(BUILD)

@@ -26,6 +26,8 @@ signoff run signoff/frontend.toml
 
 The second sign-off run is made even when the first one fails, and `make test` fails if pytest or either run fails. A pytest run that collects no tests counts as a failure. The two sign-off runs take several minutes together.
 
+`make wire-study` runs the bridge and heavy benches at tt on the rectifier extracted with wire resistance. It takes about 10 minutes, is not part of `make test`, and its figures go into the run table (`docs/runs.md`).
+
 Each sign-off run prints its verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits with 0, but it means that some checks still fail and that every one of them is listed in `signoff/pending`. That file has one row for each item that is not met yet, with the reason, so read it to see what is still open.
 
 ## Outputs
@@ -52,7 +54,7 @@ The pytest case `tests/test_xschem.py` compares every exported schematic with th
 
 | Folder | Contents |
 |---|---|
-| `pewter/` | Layout primitives (power switch, MIM unit array), the bridge, storage and rectifier cells, and the build command |
+| `pewter/` | Layout primitives (power switch, MIM unit array), the bridge, storage, power path and rectifier cells, and the build command |
 | `xschem/` | Schematics and symbols of the front-end cells |
 | `benches/` | ngspice decks and post scripts that signoff runs |
 | `signoff/` | `frontend.toml`, `primitives.toml`, the locked limits and `pending` |

@@ -1,59 +1,157 @@
 # Bridge power stage and storage capacitor
 
-The bridge is a gate cross-coupled full-wave rectifier. N1 and N2 connect AC1 and AC2 to VSS, and each NMOS gate is tied to the opposite AC node. P1 and P2 connect AC1 and AC2 to VDC, and their gates come out on their own pins (G1, G2) so that the active-diode drivers can take them over. Until the drivers exist, every bench ties G1 to AC2 and G2 to AC1, which makes the bridge fully cross-coupled. C_top stores the charge from VDC to VMID, and the cell `rectifier` joins the two with VMID tied to VSS, as in bridge mode.
+The bridge is a full-wave rectifier of four switches. N1 and N2 connect AC1 and AC2 to VSS, and P1 and P2 connect AC1 and AC2 to VDC. Every gate comes out on its own pin, so that the active-diode drivers can take over the PMOS gates and the doubler can hold N2's gate at VSS and give N1 its own comparator. C_top stores the charge from VDC to VMID. The power path joins the bridge and C_top with VMID tied to VSS, as in bridge mode, and the rectifier adds the cross-coupling of the NMOS gates until their drivers exist. Every bench of the front end ties G1 to AC2 and G2 to AC1, which makes the bridge fully cross-coupled.
 
 | Cell | Pins | Contents |
 |---|---|---|
-| `bridge` | AC1 AC2 VDC VSS G1 G2 | N1, N2 (`switch_n_w200_f20`) and P1, P2 (`switch_p_w400_f40`) |
-| `storage` | VDC VMID | C_top (`mim_u30_r10_c11`) |
-| `rectifier` | AC1 AC2 VDC VSS G1 G2 | `bridge` and `storage`, VMID on VSS |
+| `bridge` | AC1 AC2 VDC VSS G1 G2 GN1 GN2 | N1, N2 (`switch_n_w200_l0p5_f20_i25_s`) and P1, P2 (`switch_p_w400_l0p5_f40_i25_d`) |
+| `storage` | VDC VMID | C_top (`mim_u30_r10_c11_ring_m5`) |
+| `power_path` | AC1 AC2 VDC VSS G1 G2 GN1 GN2 | `bridge` over `storage`, VMID on VSS |
+| `rectifier` | AC1 AC2 VDC VSS G1 G2 | `power_path`, GN1 on AC2 and GN2 on AC1 |
+
+The gates are G1 (P1), G2 (P2), GN1 (N1) and GN2 (N2).
 
 ## Sizing
 
-The switches keep the sizes of the feasibility studies: 200 um of nfet_g5v0d10v5 and 400 um of pfet_g5v0d10v5, both at the least length of 0.5 um. With ideal comparators of 1 ns delay these sizes give about 89 % PCE at 4 V peak into 1 kOhm (study `ideal_comparator.sp`), so conduction loss is not what limits the block. Wider switches would lower the on-resistance further, but the gate charge that the drivers of the next stage must switch at 13.56 MHz grows with the width. Keeping the studies' sizes also keeps the studies valid as the upper bound against which the drivers are judged.
+The switches keep the sizes of the feasibility studies: 200 um of nfet_g5v0d10v5 and 400 um of pfet_g5v0d10v5, both at the least length of 0.5 um. With ideal comparators of 1 ns delay these sizes give about 89 % PCE at 4 V peak into 1 kOhm (study `ideal_comparator.sp`), so conduction loss is not what limits the block. Wider switches would lower the on-resistance further, but the gate charge that the drivers must switch at 13.56 MHz grows with the width.
 
-The on-resistance of each switch, from the primitives' switch bench (`signoff run signoff/primitives.toml`, fully on at 3.3 V with 50 mV across):
+The on-resistance of each switch comes from the primitives' switch bench (`signoff run signoff/primitives.toml`, fully on at 3.3 V with 50 mV across):
 
 | Corner | N, bare device | N, extracted cell | P, bare device | P, extracted cell |
 |---|---|---|---|---|
-| tt | 10.8 Ohm | 12.5 Ohm | 17.2 Ohm | 19.6 Ohm |
-| ss_cold | 9.0 Ohm | 10.7 Ohm | 14.7 Ohm | 17.1 Ohm |
-| ff_hot | 12.3 Ohm | 14.0 Ohm | 18.8 Ohm | 21.2 Ohm |
+| tt | 10.78 Ohm | 12.44 Ohm | 17.20 Ohm | 19.57 Ohm |
+| ss_cold | 8.99 Ohm | 10.65 Ohm | 14.73 Ohm | 17.10 Ohm |
+| ff_hot | 12.33 Ohm | 13.99 Ohm | 18.83 Ohm | 21.19 Ohm |
 
-The wiring adds 15.5 %, 18.6 % and 13.5 % to the NMOS switch and 13.8 %, 16.1 % and 12.5 % to the PMOS switch (row switch_metal_share, at most 20 %). Note that the NMOS switch at ss_cold is within 1.4 points of the limit. Shorter fingers or a second metal on the strips will be needed before the switch is made narrower.
+The wiring adds 15.4 %, 18.5 % and 13.5 % to the NMOS switch and 13.8 %, 16.1 % and 12.5 % to the PMOS switch (row switch_metal_share, at most 20 %). The extraction gives each switch the same wiring resistance at every corner (1.66 Ohm for the NMOS, 2.37 Ohm for the PMOS), so these shares leave out the kit's resistor corners and the temperature coefficients of the metals and contacts. By hand both switches exceed 20 % at ss_cold (see [Wiring at the corners](#wiring-at-the-corners)).
 
-## Layout
+## Design currents
 
-Each switch is one row of 10 um fingers drawn by `pewter.primitives.PowerSwitch`. The source and drain strips run along the fingers on metal1, and two metal2 bars cross the row, one taking every source strip and one every drain strip. The gates form a poly comb with a metal1 bar at each end, and a tap ring (p+ for the NMOS, n+ in its n-well for the PMOS) is the body terminal. Metal widths and via counts follow the current-density table in `pewter/rules.py` for a design current of 20 mA RMS a switch.
+Every power net is sized for its RMS current with `pewter.rules.width_for_current`, which applies the current-density table of `pewter/rules.py` (taken from the kit's technology LEF at a junction temperature of 90 C). The currents come from `docs/studies/power_currents.sp` at tt, run with `run_study.sh` for the three operating points below, with the PMOS gates either cross-coupled (as the rectifier runs today and as the block runs before the drivers are ready) or driven by ideal comparators of 1 ns. The study holds the bare kit devices and 200 pF, without wiring.
+
+| Input | Load | PMOS gates | Mean VDC | Coil | N1 | P1 | C_top | Load |
+|---|---|---|---|---|---|---|---|---|
+| 4 V peak | 1 kOhm | cross-coupled | 2.85 V | 18.4 mA | 13.1 mA | 12.9 mA | 18.1 mA | 2.9 mA |
+| 4 V peak | 0.3 kOhm | cross-coupled | 2.62 V | 21.2 mA | 15.0 mA | 14.9 mA | 19.0 mA | 8.7 mA |
+| 5 V peak | 0.3 kOhm | cross-coupled | 3.25 V | 29.5 mA | 21.0 mA | 20.7 mA | 27.2 mA | 10.8 mA |
+| 4 V peak | 1 kOhm | ideal comparators | 3.47 V | 7.2 mA | 5.1 mA | 5.0 mA | 6.2 mA | 3.5 mA |
+| 4 V peak | 0.3 kOhm | ideal comparators | 2.90 V | 16.0 mA | 11.4 mA | 11.3 mA | 12.6 mA | 9.7 mA |
+| 5 V peak | 0.3 kOhm | ideal comparators | 3.70 V | 20.9 mA | 14.8 mA | 14.6 mA | 16.6 mA | 12.3 mA |
+
+The coil, switch and capacitor currents are RMS over the last 2 us of 12 us, and the load current is its mean. The cross-coupled bridge at 5 V peak into 0.3 kOhm is the worst case, because its reverse current adds to the charging pulses. The design currents are rounded up from it.
+
+| Net | Carries | Design current | Drawn on | Width needed | Width drawn |
+|---|---|---|---|---|---|
+| Each switch's strips and bars | one switch | 25 mA (`SWITCH_CURRENT`) | metal1 strips, metal2 bars | see the switch table | see the switch table |
+| AC1, AC2 | the coil current | 30 mA (`POWER_NET_CURRENT`) | metal4, between the rows to the outer edge | 2.015 um | 2.015 um |
+| VDC | C_top's ripple and the load | 30 mA | metal3 bus, metal5 strip and feed | 2.015 um (metal3), 1.6 um (metal5) | 6.25 um bus, 3 um strip, 71.4 um feed |
+| VSS | the same current back | 30 mA | metal3 bus and tie | 2.015 um | 6.25 um bus, 55.6 um tie |
+| VMID | C_top's ripple | 30 mA | the metal3 bottom plate | 2.015 um | 409.6 um plate |
+
+The VDC net's current is the RMS sum of C_top's ripple and the mean load current, 29.3 mA in the worst case, because the load switch will take its current from VDC on the far side of the array. The cells check their own wires. `Bridge` refuses a design current whose AC bus would not fit between the rows or whose buses are too narrow for it, and `PowerPath` refuses one that its VSS tie or VDC feed cannot carry.
 
 | Switch | Fingers | Metal1 strip | Metal2 bar (need) | Via1 cuts a strip (need) |
 |---|---|---|---|---|
-| `switch_n_w200_f20` | 20 x 10 um | 0.33 um | 4.8 um (3.28 um) | 15 (7) |
-| `switch_p_w400_f40` | 40 x 10 um | 0.32 um | 4.8 um (3.28 um) | 15 (4) |
+| `switch_n_w200_l0p5_f20_i25_s` | 20 x 10 um | 0.41 um | 4.8 um (4.1 um) | 15 (9) |
+| `switch_p_w400_l0p5_f40_i25_d` | 40 x 10 um | 0.32 um | 4.8 um (4.1 um) | 15 (5) |
 
-In `bridge` the NMOS pair sits below the PMOS pair, one column for each AC node. VDC and VSS run on metal3 along the top and bottom edges, each AC node joins its two drain bars with metal4 straps across the gap between the rows, and the cross-coupled NMOS gates cross to the other column on metal3 in that gap.
+## Layout
 
-C_top is 10 rows by 11 columns of 30 um by 30 um cap_mim_m3_1 units (200.5 pF nominal from the kit's area and perimeter terms) on one metal3 bottom plate, with a ring of dummy units whose top plates are tied to the bottom plate. The top plates are joined on metal4 and fed from both sides through a row gap. The extracted array measures 4.0 % to 5.1 % above 110 kit units over the corners (row mim_capacitance, at most 10 %), mostly from the metal4 grid over the bottom plate.
+Each switch is one row of 10 um fingers drawn by `pewter.primitives.PowerSwitch`. The source and drain strips run along the fingers on metal1, and two metal2 bars cross the row, one taking every source strip and one every drain strip. The gates form a poly comb with a metal1 bar at each end, and a tap ring (p+ for the NMOS, n+ in its n-well for the PMOS) is the body terminal. A switch's name holds every parameter that changes its drawing: device, width, length, fingers, design current and which bar is the source (`s` or `d`).
+
+In `bridge` the NMOS pair sits below the PMOS pair, one column for each AC node, with AC1 on the left.
+
+- VSS runs on metal3 along the bottom edge, over the NMOS source bars and the lower sides of their rings.
+- VDC runs on metal3 along the top edge, over the PMOS source bars and the upper sides of their rings. A 3 um strip above the rings takes it up through via3 and via4 to metal5.
+- Each AC node joins its two drain bars with metal4 straps across the 4 um gap between the rows. A metal4 bus of 2.015 um leaves through that gap to the column's outer edge, where the AC pin sits.
+- Each column's gates leave on metal2 at its outer edge, GN1 and G1 on the left and GN2 and G2 on the right. The NMOS gate leaves from its upper gate bar and the PMOS gate from its lower one, so no gate wire passes under VDC or VSS. Nothing else on metal2 lies along a gate wire, and no metal3 lies within 0.4 um of it, so a driver placed beside the bridge can reach each gate on metal2 or metal3 without crossing VDC. The drain stacks stop 0.2 um short of the gate side of each drain bar to keep that metal3 clearance.
+
+C_top is 10 rows by 11 columns of 30 um by 30 um cap_mim_m3_1 units (200.5 pF nominal from the kit's area and perimeter terms) on one metal3 bottom plate, with a ring of dummy units whose top plates are tied to the bottom plate. The top plates are joined on a metal4 grid, and a metal5 plane over the active units takes that grid through 199 via4 cuts placed on the grid's straps in the gaps between units. Magic cannot stack a via4 on the MIM contact, which covers nearly all of each unit, so the cuts sit in the gaps. The array's name holds its unit, rows, columns, dummy ring (`ring` or `bare`) and top metal (`m4` or `m5`). The extracted array measures 4.1 % to 5.3 % above 110 kit units over the corners (row mim_capacitance, at most 10 %).
+
+In `power_path` the bridge sits centred above the array, 2 um from the bottom plate. The VSS bus runs straight down into the bottom plate as a metal3 tie as wide as the bus (55.6 um). The VDC strip's metal5 runs as a 71.4 um feed over the whole bridge and the top row of dummy units onto the array's metal5 plane. The bridge's edges stay free, so every gate and AC pin can be reached from outside.
 
 | Cell | Area |
 |---|---|
-| `bridge` | 2220 um2 |
-| `storage` | 154829 um2 |
-| `rectifier` | 184486 um2 |
+| `bridge` | 2443 um2 |
+| `power_path` | 169234 um2 |
+| `rectifier` | 169234 um2 |
+
+## Rectifier straps
+
+The rectifier adds only the two NMOS cross-coupling wires. Each runs on metal3 from its gate pin up into the gap between the rows and across to the nearest strap of the other AC node, where via3 lands it. They carry only the gate charge of one NMOS switch. By hand, with the kit's 0.047 Ohm per square for metal3:
+
+| Wire | Pin pad | Riser | Run | Total |
+|---|---|---|---|---|
+| GN1 to AC2 | 1.0 x 0.41 um, 0.1 Ohm | 0.6 x 2.07 um, 0.16 Ohm | 49.3 x 0.6 um, 3.87 Ohm | 4.1 Ohm |
+| GN2 to AC1 | 1.0 x 0.41 um, 0.1 Ohm | 0.6 x 4.87 um, 0.38 Ohm | 49.3 x 0.6 um, 3.87 Ohm | 4.4 Ohm |
+
+With about 0.4 pF of NMOS gate capacitance, 4.4 Ohm adds a time constant of about 2 ps, which is negligible against the 74 ns input period. The VDC, VSS and AC pins of the rectifier are the power path's own, so the rectifier adds nothing in series with the storage capacitor.
+
+## Series resistance of the storage path
+
+The bench `esr` (`benches/esr.sp`) holds `power_path`, extracted with wire resistance, with every switch off and VDC at 3.3 V. It drives 13.56 MHz from the VDC pin to VSS and prints `vdc_esr_ohm`, the real part of the impedance, and `storage_pf`, the capacitance from its imaginary part. The VDC pin is labelled at the centre of the bridge's VDC bus and the VSS pin at the centre of its VSS bus, so the figure is the resistance that the switches see in series with C_top. The row vdc_esr holds it at 0.5 Ohm or less at every corner.
+
+| Corner | vdc_esr_ohm | storage_pf |
+|---|---|---|
+| tt | 0.064 Ohm | 209.8 pF |
+| ss_cold | 0.064 Ohm | 234.2 pF |
+| ff_hot | 0.064 Ohm | 186.7 pF |
+
+These come from `signoff run signoff/frontend.toml` after the power path was drawn as above. The earlier rectifier had 6.8 Ohm, nearly all in a 2 um metal4 run and the array's 1 um metal4 feeds. The figure is the same at every corner because the extraction uses one set of sheet resistances (see below).
+
+The unit case `tests/test_esr.py` compares the figure at tt with a hand calculation from squares and the sheet resistances of the kit's technology LEF (LAYER sections, RESISTANCE RPERSQ: 0.047 Ohm for metal3 and metal4, 0.0285 Ohm for metal5, 0.38 Ohm a via4 cut). A plate that is fed along one edge and drained evenly over its area counts a third of its squares.
+
+| Part | Hand calculation |
+|---|---|
+| VDC feed, metal5, 71.4 um wide and 68.0 um long | 27.1 mOhm |
+| Top plates, metal5 plane over the metal4 grid | 5.4 mOhm |
+| 199 via4 cuts to the top plates | 1.9 mOhm |
+| Bottom plate, metal3 | 14.5 mOhm |
+| VSS pin to the bottom plate, metal3 | 4.5 mOhm |
+| Total | 53 mOhm |
+
+The extracted 64 mOhm is 20 % above the hand figure, because the hand calculation leaves out the spreading from the 71 um feed and the 56 um tie into the 410 um wide plates. The case accepts the extracted figure between 0.8 and 1.6 times the hand figure, which catches a factor of 2 either way, and its other cases run the bench on a stand-in of known series resistance.
+
+## Wiring at the corners
+
+The extraction gives each switch's wiring Magic's typical sheet and contact resistances at every corner, so the row switch_metal_share sees only the bare device change. The kit's resistor corners and temperature coefficients move the wiring as well. `pewter.analysis.wiring` scales each kind of wiring from its extracted value to a corner by the ratio of the kit's corner value to its typical value (rcn, rcp, rcl1, rcvia, rm1, rm2, rl1, rdn_hv and rdp_hv in the kit's resistor corner models) and by the temperature coefficients tc1 and tc2 of the kit's resistor models, taken about their 30 C characterisation temperature. ss_cold takes the high resistor corner at -40 C and ff_hot the low one at 85 C, as the specification's corners do.
+
+The wiring at tt was split into its parts by hand from the drawn geometry: each strip's 29 licon, 27 mcon and 15 via1 cuts, its metal1 strip and the metal2 bars. The li and the 5 V diffusion between the cuts and the device were read from re-extractions of the switch, run once outside the repository, with one kind of resistance scaled at a time. The parts add up to 1.69 Ohm for the NMOS switch and 2.39 Ohm for the PMOS switch, against 1.66 and 2.37 Ohm extracted. The recorded parts are in `tests/cases/switch_wiring.json`.
+
+| Part at tt | NMOS | PMOS | Factor at ss_cold | Factor at ff_hot |
+|---|---|---|---|---|
+| Diffusion contacts (licon) | 1.244 Ohm | 1.992 Ohm | 1.594 (N), 1.292 (P) | 0.575 (N), 0.713 (P) |
+| mcon | 0.067 Ohm | 0.034 Ohm | 1.805 | 0.440 |
+| via1 | 0.059 Ohm | 0.030 Ohm | 2.440 | 0.649 |
+| Metal1 strips | 0.055 Ohm | 0.036 Ohm | 0.875 | 1.054 |
+| Metal2 bars | 0.069 Ohm | 0.137 Ohm | 0.870 | 1.050 |
+| li | 0.034 Ohm | 0.018 Ohm | 1.100 | 0.874 |
+| 5 V diffusion | 0.164 Ohm | 0.138 Ohm | 0.974 (N), 1.019 (P) | 1.003 (N), 0.961 (P) |
+
+| Switch | Corner | Bare device | Wiring by hand | Share by hand | Share signed off |
+|---|---|---|---|---|---|
+| NMOS | tt | 10.78 Ohm | 1.69 Ohm | 15.7 % | 15.4 % |
+| NMOS | ss_cold | 8.99 Ohm | 2.55 Ohm | 28.4 % | 18.5 % |
+| NMOS | ff_hot | 12.33 Ohm | 1.11 Ohm | 9.0 % | 13.5 % |
+| PMOS | tt | 17.20 Ohm | 2.39 Ohm | 13.9 % | 13.8 % |
+| PMOS | ss_cold | 14.73 Ohm | 3.02 Ohm | 20.5 % | 16.1 % |
+| PMOS | ff_hot | 18.83 Ohm | 1.79 Ohm | 9.5 % | 12.5 % |
+
+Both switches exceed the 20 % limit at ss_cold by hand, the NMOS switch by a wide margin, although the signed-off row passes. The diffusion contacts are three quarters of the NMOS wiring and their resistance rises by 59 % at the high resistor corner, while the bare device is at its lowest at -40 C. Both cases are listed as misses in `signoff/pending` and fail in `tests/test_wiring.py`. The kit has no contact parameter of its own for the 5 V diffusion, so rcn and rcp stand in for it, because their typical values (182 and 600 Ohm a cut) match Magic's (185 and 585 Ohm). Magic's own high-corner extraction style holds other contact values and would give 27.5 % and 22.4 %. The contact resistance falls with the number of licon cuts per unit of width, so a second column of cuts in each source and drain strip is the lever, at the cost of a wider finger pitch.
 
 ## Performance
 
-The figures below come from `signoff run signoff/frontend.toml` on the extracted rectifier, with the PMOS gates passive and the load on VDC.
+The figures below come from `signoff run signoff/frontend.toml` on the extracted rectifier (capacitance only), with the PMOS gates passive and the load on VDC.
 
 | Bench | Corner | PCE | VCE | Mean VDC | Peak VDC | Drift |
 |---|---|---|---|---|---|---|
-| bridge (4 V peak, 1 kOhm) | tt | 36.4 % | 71.5 % | 2.86 V | 3.60 V | 0.0007 % |
+| bridge (4 V peak, 1 kOhm) | tt | 36.3 % | 71.5 % | 2.86 V | 3.60 V | 0.0007 % |
 | bridge | ss_cold | 36.7 % | 72.7 % | 2.91 V | 3.63 V | 0.0007 % |
 | bridge | ff_hot | 36.1 % | 70.3 % | 2.81 V | 3.59 V | 0.0008 % |
-| heavy (4 V peak, 0.3 kOhm) | tt | 60.0 % | 65.6 % | 2.62 V | 3.40 V | 0.0009 % |
+| heavy (4 V peak, 0.3 kOhm) | tt | 60.0 % | 65.6 % | 2.63 V | 3.39 V | 0.0009 % |
 | heavy | ss_cold | 60.9 % | 67.3 % | 2.69 V | 3.45 V | 0.0008 % |
 | heavy | ff_hot | 59.5 % | 64.1 % | 2.57 V | 3.37 V | 0.0010 % |
 
-These match the study of the fully cross-coupled bridge (`cross_coupled.sp`, 36.7 % at tt), and they fail pce_bridge and vce_bridge as expected: while VDC is above an AC node, the passive PMOS gate stays on and current flows back from the storage capacitor into the coil. The active-diode drivers remove that reverse current. At 0.3 kOhm the load power is larger against the reverse-current loss, so the PCE is higher.
+These match the study of the fully cross-coupled bridge (`cross_coupled.sp`, 36.7 % at tt), and they fail pce_bridge and vce_bridge as expected: while VDC is above an AC node, the passive PMOS gate stays on and current flows back from the storage capacitor into the coil. The active-diode drivers remove that reverse current. At 0.3 kOhm the load power is larger against the reverse-current loss, so the PCE is higher. The same benches on the rectifier extracted with wire resistance are in the run table.
 
 The PCE is computed twice. The deck measures it from behavioural power nodes, and `benches/pce_from_load.py` recomputes it with NumPy from the load energy and the source energy in the raw waveforms of the same run. The two agree within 0.003 points at every corner (row pce_load_energy, at most 1 point).

@@ -37,13 +37,23 @@ The bench `step` keeps its locked stimulus and takes a parameter `phase` for the
 
 ## POR and brown-out
 
-A loss of field drains C_top into the load. At 4 V peak into 1 kOhm the bridge with active diodes holds VDC near 3.4 V (study `ideal_comparator.sp`), and once the field stops VDC decays with a time constant of 177 ns (C_top at the low capacitor corner, 110 units from the kit's `parameters_cap_low.spice`, with 1 kOhm). It crosses the falling threshold of 1.1 V after 200 ns, so every gap longer than about 0.2 us takes VDC below it. Logic supplied from VDC cannot be trusted to hold its state below 0.91 V, the highest NMOS threshold (study `thresholds.sp`, ss at -40 C), and VDC falls from 1.1 V to 0.91 V in 34 ns.
+A loss of field drains C_top into the load. At 4 V peak into 1 kOhm the bridge with active diodes holds VDC near 3.4 V (study `ideal_comparator.sp`). Once the field stops, VDC decays with a time constant of 177 ns (C_top at the low capacitor corner, 110 units from the kit's `parameters_cap_low.spice`, with 1 kOhm). By hand it reaches the falling threshold of 0.9 V after 177 ns x ln(3.4 V / 0.9 V) = 235 ns.
 
-The brown-out detector must therefore pull PGOOD low within 30 ns of VDC crossing the falling threshold, at every corner. Once it has tripped, PGOOD must stay low until VDC is back above the rising threshold, and for at least 74 ns (one input cycle), so that every reset taken from PGOOD sees a full pulse across an edge of the coil clock. The start-up sequence then runs again from its first step, and the load switch must be off before PGOOD rises again.
+Logic supplied from VDC cannot be trusted to hold its state below 0.91 V, the highest NMOS threshold (study `thresholds.sp`, ss at -40 C). The time that VDC leaves between the falling threshold and that level is 177 ns x ln(0.9 V / 0.91 V) = -2 ns, and with the threshold at the low edge of its 10 % band (0.81 V) it is -21 ns. The time is negative because VDC has already passed 0.91 V when it crosses the threshold. Even the band's upper edge (0.99 V) would leave only 15 ns. With the falling threshold at or below 0.91 V, VDC gives the brown-out detector no time at all.
 
-Note that the 30 ns limit holds only while the falling threshold stays at 1.1 V. The time left is 177 ns x ln(falling threshold / 0.91 V), so a lower falling threshold (see [POR nominal](#por-nominal)) shortens it, and the number must be worked out again.
+The brown-out detector must still pull PGOOD low within 30 ns of VDC crossing the falling threshold, at every corner. Once it has tripped, PGOOD must stay low until VDC is back above the rising threshold, and for at least 74 ns (one input cycle), so that every reset taken from PGOOD sees a full pulse across an edge of the coil clock. The start-up sequence then runs again from its first step, and the load switch must be off before PGOOD rises again.
 
-The bench `brownout` runs 4 V peak into 1 kOhm on VLOAD with BURST high from a zero state. Once the load has been on for 1 us, the field is switched off for `gap_us` and then back on, and the run continues until the load is on again or 25 us have passed. All of these gaps take VDC below 1.1 V.
+The detector, the reference it compares with and the logic that drives PGOOD must therefore run from the control rail VCTL and not from VDC. VCTL comes from the auxiliary charge pump, is ORed with VDC and has a storage capacitor of its own (C_ctl). The pump stops with the field, and from then on C_ctl alone supplies the control current I_ctl. Over a time t, VCTL droops by
+
+```
+dV = I_ctl x t / C_ctl
+```
+
+For example, 20 uA on 10 pF droops 60 mV in 30 ns. Note that the rail must hold from the moment the field stops, not only from the crossing, because a VCTL that has drooped to VDC is then fed through the OR and follows VDC down. The time t is therefore the crossing time plus 30 ns, which is 265 ns at the low capacitor corner and 328 ns at the high one (see below). The same 20 uA and 10 pF droop 0.53 V and 0.66 V over those times. The OR must also block current from VCTL back into VDC, because the 1 kOhm load would otherwise drain 10 pF with a time constant of 10 ns.
+
+The 30 ns response is then set by the storage on VCTL. The design note of the control rail must give, at every corner, the VCTL reached at 4 V peak, C_ctl, I_ctl and the minimum supply of the detector and the PGOOD logic. It must show that VCTL, less its droop over the crossing time plus 30 ns, stays above that minimum.
+
+The bench `brownout` runs 4 V peak into 1 kOhm on VLOAD with BURST high from a zero state. Once the load has been on for 1 us, the field is switched off for `gap_us` and then back on, and the run continues until the load is on again or 25 us have passed. At the low capacitor corner even the shortest gap (0.3 us) takes VDC below 0.9 V, which it reaches after 235 ns.
 
 | Row | Figure | Limit | Meaning |
 |---|---|---|---|
@@ -54,6 +64,8 @@ The bench `brownout` runs 4 V peak into 1 kOhm on VLOAD with BURST high from a z
 | brownout_restart | brownout.load_delay_ns | at least 0 ns | load switch turn-on after the gap minus the PGOOD rise after the gap |
 
 Every row is run with `at = {gap_us = [0.3, 0.5, 1, 2, 5]}`. A run in which PGOOD never falls prints the gap length in ns as `response_ns` and 0 as `pgood_low_ns`.
+
+At ss_cold the margin of the shortest gap is small. C_top is at the high capacitor corner there (224 pF from the kit's `parameters_cap_high.spice`, a time constant of 224 ns), so by the same hand calculation VDC reaches 0.9 V after 298 ns, only 2 ns before the field returns. A falling threshold at the band's low edge (0.81 V, 322 ns) is not reached at all. A run in which VDC stays above the falling threshold leaves PGOOD high, as it should, but fails brownout_response and brownout_hold. If the 0.3 us gap fails at ss_cold, check the lowest VDC of that run before you treat the failure as a fault of the detector.
 
 ## Load switch and its start-up measurement
 
@@ -87,9 +99,9 @@ The settled VDC was taken from `passive_unloaded.sp` on the extracted `rectifier
 | ss_cold | wire resistance and capacitance | 10 kOhm | 12 us | 1.341 V | 1.320 V | 1.364 V |
 | ff_hot | wire resistance and capacitance | 10 kOhm | 12 us | 1.261 V | 1.208 V | 1.319 V |
 
-The unloaded means over the 20 cycles ending at 2, 3 and 4 us (at 20, 30 and 40 us with capacitance only) agree within 10 uV, and the 10 kOhm means ending at 6, 9 and 12 us within 1 uV, so every figure is settled. The lowest unloaded VDC is that of ff_hot with wire resistance, 1.280 V with a valley of 1.230 V. The nominal must therefore be at most 1.16 V to meet the mean, and at most 1.11 V to put its +10 % edge below the valley. That edge (1.221 V) then lies 9 mV below the ff_hot valley and 59 mV below its mean, which is the margin of the rule. The plan's nominal of 1.3 V lies above the ff_hot mean itself, so even a POR without error would be reached only on the ripple peaks.
+The unloaded means over the 20 cycles ending at 2, 3 and 4 us (at 20, 30 and 40 us with capacitance only) agree within 10 uV, and the 10 kOhm means ending at 6, 9 and 12 us within 1 uV, so every figure is settled. The lowest unloaded VDC is that of ff_hot with wire resistance, 1.280 V with a valley of 1.230 V.
 
-There are two ways to meet the rule. The nominal can be lowered to 1.11 V, and the falling threshold must then move down with it, which shortens the brown-out time above. Otherwise the block must reach a higher VDC before PGOOD rises, for example by letting the active-diode comparators, which run from VCTL, take over the PMOS gates before release. The rule then applies to that VDC, measured by the same bench.
+The POR's nominal rising threshold is 1.0 V and its falling threshold 0.9 V. The +10 % edge of the rising threshold is then 1.1 V, which lies 130 mV below the ff_hot valley and 180 mV below its mean. The lower falling threshold takes away the time that VDC used to give the brown-out detector (see [POR and brown-out](#por-and-brown-out)).
 
 | Row | Figure | Limit | Bench |
 |---|---|---|---|
@@ -97,7 +109,7 @@ There are two ways to meet the rule. The nominal can be lowered to 1.11 V, and t
 | doubler_por_high_mode | doubler_por_high.in_doubler | at least 1 | doubler_por_high |
 | doubler_por_high_release | doubler_por_high.pgood_rises | exactly 1 | doubler_por_high |
 
-The bench `passive` (`benches/passive.sp`) runs on the rectifier today. It prints `vdc_min_v`, the ripple valley over the last 20 cycles of 4.4 us, and `por_margin_mv`, that valley less 1.1 times the POR's nominal rising threshold. The nominal is held in that bench at the plan's 1.3 V until the POR bench exists, so the row fails at every corner today. The bench `doubler_por_high` is the doubler bench with the POR's rising threshold placed at 1.1 times the nominal through a bench parameter, so that the band's upper edge is tested at every corner as the plan's listed case tests the lower one.
+The bench `passive` (`benches/passive.sp`) runs on the rectifier today. It prints `vdc_min_v`, the ripple valley over the last 20 cycles of 4.4 us, and `por_margin_mv`, that valley less 1.1 times the POR's nominal rising threshold. The bench holds the nominal at 1.0 V until the POR bench exists, and the row passive_por_margin is judged on that value. In the sign-off run of the power path (`signoff run signoff/frontend.toml`, see the run table) the margin is 195 mV at tt, 257 mV at ss_cold and 133 mV at ff_hot, so the row passes. The bench `doubler_por_high` is the doubler bench with the POR's rising threshold placed at 1.1 times the nominal through a bench parameter, so that the band's upper edge is tested at every corner as the plan's listed case tests the lower one.
 
 ## Control rail and bootstrapped switch
 

@@ -4,15 +4,15 @@ The front-end sign-off must end within 40 minutes on a 2-core machine, faults in
 
 ## Measured rate
 
-The bridge bench holds the extracted `rectifier` (capacitance only, see below) and simulates 60 cycles (4.42 us) at a maximum step of 0.1 ns on one ngspice thread. Each corner was run alone, from the deck that `signoff run signoff/frontend.toml` wrote, on an 8-core machine on which other ngspice jobs were running at the time. About 7.5 s of every run is spent loading the kit's library.
+The bridge bench holds the extracted `rectifier` (capacitance only, see below) and simulates 60 cycles (4.42 us) at a maximum step of 0.1 ns on one ngspice thread. Each corner was run again from the deck that `signoff run signoff/frontend.toml` wrote for the power path of `docs/bridge.md`, on an 8-core machine on which one other ngspice job was running. Loading the kit's models and the netlist takes about 1 s (the esr deck, which runs one AC point, takes 1.1 s in all).
 
 | Corner | Wall time | Rate after loading |
 |---|---|---|
-| tt | 36.6 s | 6.6 s per simulated us |
-| ss_cold | 35.2 s | 6.3 s per simulated us |
-| ff_hot | 33.3 s | 5.8 s per simulated us |
+| tt | 13.7 s | 2.9 s per simulated us |
+| ss_cold | 15.5 s | 3.3 s per simulated us |
+| ff_hot | 15.0 s | 3.2 s per simulated us |
 
-Two probes of 2 us at tt on the same machine set the extraction and the step:
+The same corners took 33 to 37 s with the earlier rectifier, on the same kind of machine while the other five bench runs of a sign-off run shared it. Two probes of 2 us at tt with the earlier rectifier set the extraction and the step:
 
 | Netlist | Maximum step | Rate | Mean VDC over the last 0.5 us |
 |---|---|---|---|
@@ -20,21 +20,38 @@ Two probes of 2 us at tt on the same machine set the extraction and the step:
 | rectifier, capacitance only | 0.5 ns | 2.4 s per us | 2.8523 V |
 | rectifier, wire resistance too (6401 resistors) | 0.5 ns | 47 s per us | 2.8243 V |
 
-Wire resistance costs about 20 times the simulation time and lowers VDC by 1 %. The front-end benches therefore hold the rectifier extracted with capacitance only, and the wiring's share of each switch's on-resistance is held by the primitives' row switch_metal_share, which is extracted with wire resistance. The step can be raised to 0.5 ns with no visible change in VDC, which is the first lever if the budget is exceeded.
+Wire resistance costs about 20 times the simulation time. The transient benches therefore hold the rectifier extracted with capacitance only. The wiring is held by two rows that are extracted with wire resistance: vdc_esr on the power path and switch_metal_share on each switch. The step can be raised to 0.5 ns with no visible change in VDC, which is the first lever if the budget is exceeded.
+
+## Wire resistance in the benches
+
+The bridge and heavy benches are run at tt on the rectifier extracted with wire resistance once for each change of the power path, outside CI, with `make wire-study`. It writes a copy of `signoff/frontend.toml` in `build/study/` in which the rectifier has `parasitics = "rc"` and runs `signoff sim` on it for both benches. The runs are not a sign-off.
+
+| Power path | Bench | Extraction | PCE | VCE | Mean VDC | Wall time |
+|---|---|---|---|---|---|---|
+| bridge over the array, metal5 feed (`docs/bridge.md`) | bridge | capacitance only | 36.33 % | 71.50 % | 2.860 V | 13.7 s |
+| same | bridge | wire resistance, 7428 resistors | 36.23 % | 70.88 % | 2.835 V | 289 s |
+| same | heavy | capacitance only | 60.02 % | 65.63 % | 2.625 V | |
+| same | heavy | wire resistance | 59.09 % | 64.42 % | 2.577 V | 295 s |
+| earlier rectifier, 2 um metal4 run to the array | bridge | capacitance only | 36.35 % | | | |
+| same | bridge | wire resistance | 37.20 % | | | |
+
+The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in series with C_top throttled the reverse current of the passive bridge. With the series resistance at 0.064 Ohm the wiring now lowers VDC by 25 mV (0.9 %) at 1 kOhm and by 48 mV (1.8 %) at 0.3 kOhm, and PCE by 0.1 and 0.9 points. Most of that is the wiring of the switches themselves (1.66 Ohm for each NMOS and 2.37 Ohm for each PMOS at tt).
 
 ## Whole runs
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
-| `signoff run signoff/frontend.toml` | 8 cores | 6 min 14 s | drc 371 s, spec 185 s (bridge and heavy at three corners, six runs at once) |
-| `signoff run signoff/primitives.toml` | 8 cores | 1 min 34 s | drc 93 s, spec 12 s |
+| `signoff run signoff/frontend.toml`, power path of `docs/bridge.md` | 8 cores | 1 min 29 s | drc 88 s, spec 38 s (bridge, heavy and passive at three corners, esr at three corners) |
+| `signoff run signoff/primitives.toml`, same | 8 cores | 40 s | drc 39 s, spec 4 s |
+| `signoff run signoff/frontend.toml`, earlier rectifier | 8 cores | 6 min 14 s | drc 371 s, spec 185 s (bridge and heavy at three corners, six runs at once) |
+| `signoff run signoff/primitives.toml`, earlier rectifier | 8 cores | 1 min 34 s | drc 93 s, spec 12 s |
 | `.ci/run` on a clean clone, both sign-off runs, before the passive bench was added | 2 cores (taskset) | 6 min 17 s | frontend drc 221 s, frontend spec 225 s |
 
-Most of the DRC time is the MIM array, which is checked twice (as `storage` and inside `rectifier`).
+Most of the DRC time is the MIM array, which is checked twice (inside `power_path` and inside `rectifier`). The `storage` cell is no longer signed off on its own, because `power_path` holds it whole.
 
 ## Projection of the plan on 2 cores
 
-The projection assumes that the finished front end (comparators, control rail, reference, POR, mode logic and load switch added to the bridge) simulates at 20 s per us, three times the bridge's measured rate, with 7.5 s of library loading per run. The simulated times are the shortest that each bench's figures need, as planned now.
+The projection assumes that the finished front end (comparators, control rail, reference, POR, mode logic and load switch added to the bridge) simulates at 20 s per us, three times the earlier rectifier's measured rate, with 7.5 s of library loading per run. The current rectifier runs at 2.9 s per us with 1 s of loading, so the projection is kept as a margin and is not lowered. The simulated times are the shortest that each bench's figures need, as planned now.
 
 | Bench or fault | Runs | Simulated time per run | Projected CPU time |
 |---|---|---|---|
