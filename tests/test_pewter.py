@@ -107,27 +107,21 @@ SWITCH_CHANGES = [("device", "pfet_g5v0d10v5"), ("w", 24), ("fingers", 4), ("cur
                   ("source_first", False)]
 
 
-@pytest.mark.parametrize("name, value", SWITCH_CHANGES, ids=[name for name, _ in SWITCH_CHANGES])
-def test_switches_that_differ_get_their_own_names(name, value):
-    base = PowerSwitch(**SWITCH)
-    other = PowerSwitch(**(SWITCH | {name: value}))
+MIM = {"unit": 10, "rows": 2, "columns": 3, "dummies": True, "top": "m4"}
+MIM_CHANGES = [("unit", 12), ("rows", 3), ("columns", 2), ("dummies", False), ("top", "m5")]
+CHANGES = [(PowerSwitch, SWITCH, name, value) for name, value in SWITCH_CHANGES] + \
+          [(MimArray, MIM, name, value) for name, value in MIM_CHANGES]
+
+
+@pytest.mark.parametrize("kind, values, name, value", CHANGES,
+                         ids=[f"{kind.__name__}-{name}" for kind, _, name, _ in CHANGES])
+def test_primitives_that_differ_get_their_own_names(kind, values, name, value):
+    base = kind(**values)
+    other = kind(**(values | {name: value}))
     print(f"{name}: {base.name} against {other.name}")
     assert other.name != base.name
     assert other.layout().replace(other.name, "") != base.layout().replace(base.name, "")
     assert other != base
-
-
-MIM = {"unit": 10, "rows": 2, "columns": 3, "dummies": True, "top": "m4"}
-MIM_CHANGES = [("unit", 12), ("rows", 3), ("columns", 2), ("dummies", False), ("top", "m5")]
-
-
-@pytest.mark.parametrize("name, value", MIM_CHANGES, ids=[name for name, _ in MIM_CHANGES])
-def test_arrays_that_differ_get_their_own_names(name, value):
-    base = MimArray(**MIM)
-    other = MimArray(**(MIM | {name: value}))
-    print(f"{name}: {base.name} against {other.name}")
-    assert other.name != base.name
-    assert other.layout().replace(other.name, "") != base.layout().replace(base.name, "")
 
 
 def test_cells_that_share_a_name_must_match():
@@ -234,3 +228,63 @@ def test_bridge_gate_corridors_are_clear():
             corridor = wire.grow(0, rules.M3_WIDE_SPACE) if layer == "m3" else wire
             overlap = box.x0 < corridor.x1 and box.x1 > corridor.x0 and box.y0 < corridor.y1 and box.y1 > corridor.y0
             assert not overlap, f"{net}: {layer} {box} lies in the corridor {corridor}"
+
+
+def test_wrong_kit_is_refused():
+    print("kit nokit is refused")
+    with pytest.raises(ValueError, match="nokit"):
+        magic.kit_root("nokit")
+
+
+def test_grid():
+    assert nm(0.29) == 290
+    with pytest.raises(ValueError):
+        nm(0.2912)
+    with pytest.raises(ValueError):
+        Box(0, 0, 0, 10)
+
+
+# Views from the same numbers
+
+def test_small_switch_tcl_matches_the_committed_case():
+    print("Tcl of a 4 um, two-finger switch against tests/cases/switch_n_w4_l0p5_f2_i0p5_s.tcl")
+    expected = (CASES / "switch_n_w4_l0p5_f2_i0p5_s.tcl").read_text()
+    assert small_switch().layout() == expected
+
+
+def test_netlist_carries_the_drawn_sizes():
+    for switch in design.bridge_switches().values():
+        drawing = switch.drawing()
+        gates = [shape.box for shape in drawing.shapes if shape.layer == "poly" and shape.box.height > 1000]
+        drawn_w = sum(1 for _ in gates) * switch.finger_nm / 1000
+        drawn_l = gates[0].width / 1000
+        line = switch.netlist().splitlines()[1]
+        print(f"{switch.name}: {line}")
+        assert f"w={drawn_w:g}" in line
+        assert f"l={drawn_l:g}" in line
+        assert f"nf={len(gates)}" in line
+
+
+def test_mim_netlist_counts_the_active_units():
+    array = design.storage_array()
+    drawing = array.drawing()
+    units = [shape.box for shape in drawing.shapes if shape.layer == "mimcap"]
+    print(f"{array.name}: {len(units)} units drawn, {array.count} active")
+    assert len(units) == (array.rows + 2) * (array.columns + 2)
+    assert f"m={array.count}" in array.netlist()
+    assert all(box.width == array.unit_nm and box.height == array.unit_nm for box in units)
+
+
+def test_storage_holds_at_least_200_pf():
+    array = design.storage_array()
+    print(f"C_top nominal {array.nominal_pf:.1f} pF")
+    assert array.nominal_pf >= 200
+    assert math.isclose(array.unit_ff, 2.0 * 900 + 0.19 * 120)
+
+
+def test_bridge_switch_metal_follows_its_current():
+    switch = design.bridge_switches()["p"]
+    sizing = switch.sizing
+    print(f"{switch.name}: {sizing}")
+    assert sizing["bar_width"] >= sizing["bar_need"]
+    assert sizing["via1_cuts"] >= sizing["via1_need"]
