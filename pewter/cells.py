@@ -2,7 +2,7 @@
 
 from . import rules
 from .cell import Cell, check_number
-from .geometry import Box, Drawing, snap_down
+from .geometry import Box, Drawing, snap_down, span
 from .primitives import MimArray, PowerSwitch
 
 METALS = ("m1", "m2", "m3", "m4", "m5")
@@ -24,17 +24,19 @@ def via_stack(drawing, box, low, high):
     return box
 
 
-def span(boxes):
-    result = boxes[0]
-    for box in boxes[1:]:
-        result = result.union(box)
-    return result
-
-
 def pad(box):
     """A pin-sized square at the centre of a box."""
     half = rules.PIN_LENGTH // 2
     return Box(box.cx - half, box.cy - half, box.cx + half, box.cy + half)
+
+
+def bring_out(drawing, placed, nets):
+    """Label a child's ports again in the parent, on the child's own boxes and layers."""
+    for net in nets:
+        box = placed.port(net)[0]
+        layer = placed.layer(net)
+        drawing.paint(layer, box)
+        drawing.label(net, layer, box)
 
 
 def check_width(what, layer, width, current):
@@ -262,11 +264,7 @@ class PowerPath(Cell):
         d.anchor("vdc_feed", feed)
 
         # Pins
-        for net in self.ports:
-            box = bridge.port(net)[0]
-            layer = bridge.layer(net)
-            d.paint(layer, box)
-            d.label(net, layer, box)
+        bring_out(d, bridge, self.ports)
         for name in ("row_gap", "ac1_straps", "ac2_straps"):
             for box in bridge.anchor(name):
                 d.anchor(name, box)
@@ -317,11 +315,7 @@ class Rectifier(Cell):
             d.paint("via3", Box(strap.x0, level, strap.x1, level + rules.CROSS_WIRE).grow(-rules.VIA_INSET))
 
         # Pins
-        for net in self.ports:
-            box = power.port(net)[0]
-            layer = power.layer(net)
-            d.paint(layer, box)
-            d.label(net, layer, box)
+        bring_out(d, power, self.ports)
         return d
 
     def devices(self):

@@ -21,6 +21,14 @@ def snap_up(value):
     return -((-int(value)) // GRID_NM) * GRID_NM
 
 
+def span(boxes):
+    """The smallest box that holds every box given."""
+    result = boxes[0]
+    for box in boxes[1:]:
+        result = result.union(box)
+    return result
+
+
 @dataclass(frozen=True)
 class Box:
     x0: int
@@ -150,7 +158,4 @@ class Drawing:
         boxes += [placement.bbox for placement in self.placements]
         if not boxes:
             raise ValueError("drawing is empty")
-        result = boxes[0]
-        for box in boxes[1:]:
-            result = result.union(box)
-        return result
+        return span(boxes)

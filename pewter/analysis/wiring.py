@@ -1,9 +1,10 @@
 # Switch wiring at the kit's resistor corners
 
-import os
 import re
 import tomllib
 from pathlib import Path
+
+from .. import magic
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
@@ -40,10 +41,13 @@ class KitError(Exception):
 
 
 def combined(kit_root=None):
-    root = kit_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    return Path(root) / "sky130A" / "libs.tech" / "combined"
+    """The kit's combined models, under kit_root when given, else under PDK_ROOT."""
+    if kit_root is not None:
+        return Path(kit_root) / "sky130A" / "libs.tech" / "combined"
+    try:
+        return magic.kit_root() / "libs.tech" / "combined"
+    except (RuntimeError, ValueError) as error:
+        raise KitError(str(error)) from None
 
 
 def read_parameter(path, name):
