@@ -83,10 +83,14 @@ wire-study: all
 characterise: all
 	$(PYTHON) benches/characterise.py --table docs/characterisation.md
 
-# Junction injection of the switches on the extracted rectifier, outside CI
+# Junction injection of the switches on the extracted rectifier, outside CI.
+# The bench circuit holds the control rail too, so its netlist goes in the same file.
 injection-study: all
 	signoff extract signoff/frontend.toml rectifier
-	$(PYTHON) benches/injection.py --table docs/injection.md
+	signoff extract signoff/frontend.toml control
+	mkdir -p $(STUDY)
+	cat $(BUILD)/extracted/rectifier.spice $(BUILD)/extracted/control.spice > $(STUDY)/injection_cells.spice
+	$(PYTHON) benches/injection.py --netlist $(STUDY)/injection_cells.spice --table docs/injection.md
 
 clean:
 	rm -rf $(BUILD)

@@ -7,9 +7,11 @@ Rsrc nsrc ac1 {rsrc}
 Rdc1 ac1 0 10meg
 Rdc2 ac2 0 10meg
 
-* The active diodes take over the PMOS gates at ten. The load sits on VDC,
-* because the load switch does not exist yet, so the efficiency figures leave
-* it out.
-Xdut ac1 ac2 vdc 0 en g1 g2 rectifier
-Ben en 0 V=v(vdc)*(time > {ten} ? 1 : 0)
+* The control rail enables the active diodes once VCTL is above the
+* drivers-ready level and the sequence input EN has risen at ten. The load sits
+* on VDC, because the load switch does not exist yet, so the efficiency figures
+* leave it out.
+Xdut ac1 ac2 vdc vctl 0 rdy g1 g2 rectifier
+Xctl ac1 ac2 vdc vctl 0 en rdy control
+Ben en 0 V=v(vctl)*(time > {ten} ? 1 : 0)
 Rload vdc 0 {rload}

@@ -24,9 +24,9 @@ class CharacteriseError(Exception):
 
 
 def extract(out):
-    """The extracted rectifier and drivers in one netlist file."""
+    """The extracted rectifier, drivers and control rail in one netlist file."""
     parts = []
-    for cell in ("rectifier", "drivers"):
+    for cell in ("rectifier", "drivers", "control"):
         done = subprocess.run(["signoff", "extract", "signoff/frontend.toml", cell], cwd=ROOT,
                               capture_output=True, text=True)
         path = ROOT / "build" / "extracted" / f"{cell}.spice"

@@ -341,7 +341,7 @@ class Rectifier(Cell):
     two of them cross on one layer.
     """
 
-    ports = ("AC1", "AC2", "VDC", "VSS", "EN", "G1", "G2")
+    ports = ("AC1", "AC2", "VDC", "VCTL", "VSS", "EN", "G1", "G2")
 
     def __init__(self, power_path, name="rectifier"):
         if not isinstance(power_path, PowerPath):
@@ -439,9 +439,9 @@ class Rectifier(Cell):
 
         # Pins
         bring_out(d, power, ("AC1", "AC2", "VDC", "VSS", "G1", "G2"))
-        bring_out(d, drivers, ("EN",))
+        bring_out(d, drivers, ("EN", "VCTL"))
         return d
 
     def devices(self):
         return [f"XP AC1 AC2 VDC VSS G1 G2 AC2 AC1 {self.power_path.name}",
-                f"XD AC1 AC2 VDC VSS EN G1 G2 {self.drivers.name}"]
+                f"XD AC1 AC2 VDC VCTL VSS EN G1 G2 {self.drivers.name}"]

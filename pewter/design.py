@@ -2,6 +2,7 @@
 
 from . import rules
 from .cells import Bridge, PowerPath, Rectifier, Storage
+from .control import Control
 from .primitives import MimArray, PowerSwitch
 
 
@@ -21,7 +22,8 @@ def front_end():
     storage = Storage(storage_array())
     power_path = PowerPath(bridge, storage)
     rectifier = Rectifier(power_path)
-    return [bridge, storage, power_path, rectifier.drivers, rectifier]
+    control = Control()
+    return [bridge, storage, power_path, control.row, control, rectifier.drivers, rectifier]
 
 
 def primitives():

@@ -160,3 +160,11 @@ def cuts_for_current(layer, current_ma):
         raise ValueError(f"no cut rule for layer {layer!r}")
     return max(1, math.ceil(round(current / CURRENT_DENSITY[layer], 6)))
 
+
+# Control rail: side of its MIM units in um, the space between its arrays,
+# where each array's top-plate feed rises beside it, and the metal3 tab that
+# takes a bottom plate up clear of the units' metal4
+CONTROL_MIM_UNIT = 30
+CONTROL_ARRAY_GAP = 3000
+CONTROL_FEED_CLEARANCE = 1000
+CONTROL_TAB = 1500

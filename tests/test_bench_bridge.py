@@ -18,7 +18,10 @@ FIGURES = ("pce_pct", "vce_pct", "drift_pct", "vdc_peak_v")
 def rectifier_netlist(folder):
     cells = {cell.name: cell for cell in design.front_end()}
     path = Path(folder) / "rectifier.spice"
-    path.write_text("* rectifier, schematic from pewter\n" + cells["rectifier"].netlist_tree())
+    tree = []
+    for top in ("rectifier", "control"):
+        tree += [cell for cell in cells[top].hierarchy() if cell not in tree]
+    path.write_text("* rectifier and control rail, schematic from pewter\n" + "".join(cell.netlist() for cell in tree))
     return path
 
 

@@ -213,7 +213,7 @@ def test_bridge_deck():
     assert lines[0] and lines[0][0] not in ".*", "the first line of a deck is its title"
     assert ".tran 0.1n {tstop} 0 0.1n uic" in lines
     assert f'.include "{injection.CIRCUIT}"' in lines
-    assert "Xdut ac1 ac2 vdc 0 en g1 g2 rectifier" in injection.CIRCUIT.read_text().split("\n")
+    assert "Xdut ac1 ac2 vdc vctl 0 rdy g1 g2 rectifier" in injection.CIRCUIT.read_text().split("\n")
     assert any(line.startswith(".param") and "ten=1e-06" in line for line in lines)
     saved = " ".join(line for line in lines if line.startswith(".save"))
     for finger in (finger for members in fingers.values() for finger in members):

@@ -8,10 +8,11 @@ T {Active diode, an offset common-gate comparator, a driver that floats while EN
 C {devices/iopin.sym} 80 -400 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} 80 -370 0 0 {name=p2 lab=CROSS}
 C {devices/iopin.sym} 80 -340 0 0 {name=p3 lab=VDC}
-C {devices/iopin.sym} 80 -310 0 0 {name=p4 lab=VSS}
-C {devices/ipin.sym} 80 -280 0 0 {name=p5 lab=EN}
-C {devices/opin.sym} 80 -250 0 0 {name=p6 lab=G}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -160 0 0 {name=MB1
+C {devices/iopin.sym} 80 -310 0 0 {name=p4 lab=VCTL}
+C {devices/iopin.sym} 80 -280 0 0 {name=p5 lab=VSS}
+C {devices/ipin.sym} 80 -250 0 0 {name=p6 lab=EN}
+C {devices/opin.sym} 80 -220 0 0 {name=p7 lab=G}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -160 0 0 {name=MMB1
 L=6
 W=2.4
 nf=1
@@ -19,11 +20,11 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -190 0 1 {name=l1 lab=VDC}
+C {devices/lab_pin.sym} 380 -190 0 1 {name=l1 lab=VCTL}
 C {devices/lab_pin.sym} 340 -160 0 0 {name=l2 lab=enb}
 C {devices/lab_pin.sym} 380 -130 0 1 {name=l3 lab=vbn}
-C {devices/lab_pin.sym} 380 -160 0 1 {name=l4 lab=VDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -160 0 0 {name=MB2
+C {devices/lab_pin.sym} 380 -160 0 1 {name=l4 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -160 0 0 {name=MMB2
 L=1
 W=2.2
 nf=2
@@ -35,7 +36,7 @@ C {devices/lab_pin.sym} 580 -190 0 1 {name=l5 lab=vbn}
 C {devices/lab_pin.sym} 540 -160 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 580 -130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 580 -160 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 -160 0 0 {name=M2
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 -160 0 0 {name=MM2
 L=0.5
 W=4.4
 nf=4
@@ -47,7 +48,7 @@ C {devices/lab_pin.sym} 780 -190 0 1 {name=l9 lab=VDC}
 C {devices/lab_pin.sym} 740 -160 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 780 -130 0 1 {name=l11 lab=nb}
 C {devices/lab_pin.sym} 780 -160 0 1 {name=l12 lab=VDC}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -160 0 0 {name=M1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -160 0 0 {name=MM1
 L=0.5
 W=4.4
 nf=4
@@ -59,7 +60,7 @@ C {devices/lab_pin.sym} 980 -190 0 1 {name=l13 lab=IN}
 C {devices/lab_pin.sym} 940 -160 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 980 -130 0 1 {name=l15 lab=cmp}
 C {devices/lab_pin.sym} 980 -160 0 1 {name=l16 lab=VDC}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -160 0 0 {name=M3
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 -160 0 0 {name=MM3
 L=1
 W=2.2
 nf=2
@@ -71,7 +72,7 @@ C {devices/lab_pin.sym} 1180 -190 0 1 {name=l17 lab=nb}
 C {devices/lab_pin.sym} 1140 -160 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 1180 -130 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 1180 -160 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 -160 0 0 {name=M4
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 -160 0 0 {name=MM4
 L=1
 W=6.6
 nf=2
@@ -83,7 +84,7 @@ C {devices/lab_pin.sym} 1380 -190 0 1 {name=l21 lab=cmp}
 C {devices/lab_pin.sym} 1340 -160 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 1380 -130 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1380 -160 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 40 0 0 {name=MC
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 40 0 0 {name=MMC
 L=2.5
 W=1.2
 nf=1
@@ -103,10 +104,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 10 0 1 {name=l29 lab=VDC}
+C {devices/lab_pin.sym} 580 10 0 1 {name=l29 lab=VCTL}
 C {devices/lab_pin.sym} 540 40 0 0 {name=l30 lab=cmp}
 C {devices/lab_pin.sym} 580 70 0 1 {name=l31 lab=x1}
-C {devices/lab_pin.sym} 580 40 0 1 {name=l32 lab=VDC}
+C {devices/lab_pin.sym} 580 40 0 1 {name=l32 lab=VCTL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 40 0 0 {name=MI1N
 L=0.5
 W=4.4
@@ -127,10 +128,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 10 0 1 {name=l37 lab=VDC}
+C {devices/lab_pin.sym} 980 10 0 1 {name=l37 lab=VCTL}
 C {devices/lab_pin.sym} 940 40 0 0 {name=l38 lab=x1}
 C {devices/lab_pin.sym} 980 70 0 1 {name=l39 lab=x2}
-C {devices/lab_pin.sym} 980 40 0 1 {name=l40 lab=VDC}
+C {devices/lab_pin.sym} 980 40 0 1 {name=l40 lab=VCTL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 40 0 0 {name=MI2N
 L=0.5
 W=8
@@ -151,10 +152,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 10 0 1 {name=l45 lab=VDC}
+C {devices/lab_pin.sym} 1380 10 0 1 {name=l45 lab=VCTL}
 C {devices/lab_pin.sym} 1340 40 0 0 {name=l46 lab=x2}
 C {devices/lab_pin.sym} 1380 70 0 1 {name=l47 lab=dp}
-C {devices/lab_pin.sym} 1380 40 0 1 {name=l48 lab=VDC}
+C {devices/lab_pin.sym} 1380 40 0 1 {name=l48 lab=VCTL}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 240 0 0 {name=MEP
 L=0.5
 W=60
@@ -166,7 +167,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 380 210 0 1 {name=l49 lab=dp}
 C {devices/lab_pin.sym} 340 240 0 0 {name=l50 lab=enb}
 C {devices/lab_pin.sym} 380 270 0 1 {name=l51 lab=G}
-C {devices/lab_pin.sym} 380 240 0 1 {name=l52 lab=VDC}
+C {devices/lab_pin.sym} 380 240 0 1 {name=l52 lab=VCTL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 240 0 0 {name=MDN
 L=0.5
 W=20
@@ -214,7 +215,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1180 210 0 1 {name=l65 lab=pm}
 C {devices/lab_pin.sym} 1140 240 0 0 {name=l66 lab=EN}
 C {devices/lab_pin.sym} 1180 270 0 1 {name=l67 lab=G}
-C {devices/lab_pin.sym} 1180 240 0 1 {name=l68 lab=VDC}
+C {devices/lab_pin.sym} 1180 240 0 1 {name=l68 lab=VCTL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 240 0 0 {name=MNA
 L=0.5
 W=80
@@ -259,10 +260,10 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 410 0 1 {name=l81 lab=VDC}
+C {devices/lab_pin.sym} 780 410 0 1 {name=l81 lab=VCTL}
 C {devices/lab_pin.sym} 740 440 0 0 {name=l82 lab=EN}
 C {devices/lab_pin.sym} 780 470 0 1 {name=l83 lab=enb}
-C {devices/lab_pin.sym} 780 440 0 1 {name=l84 lab=VDC}
+C {devices/lab_pin.sym} 780 440 0 1 {name=l84 lab=VCTL}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 440 0 0 {name=MBN
 L=0.5
 W=4.4

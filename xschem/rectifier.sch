@@ -9,6 +9,7 @@ C {devices/iopin.sym} 80 -400 0 0 {name=p1 lab=AC1}
 C {devices/iopin.sym} 80 -370 0 0 {name=p2 lab=AC2}
 C {devices/iopin.sym} 80 -340 0 0 {name=p3 lab=VDC}
 C {devices/iopin.sym} 80 -310 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} 80 -190 0 0 {name=p8 lab=VCTL}
 C {devices/ipin.sym} 80 -280 0 0 {name=p5 lab=EN}
 C {devices/opin.sym} 80 -250 0 0 {name=p6 lab=G1}
 C {devices/opin.sym} 80 -220 0 0 {name=p7 lab=G2}
@@ -29,3 +30,4 @@ C {devices/lab_pin.sym} 790 -240 0 1 {name=l12 lab=VDC}
 C {devices/lab_pin.sym} 790 -220 0 1 {name=l13 lab=G1}
 C {devices/lab_pin.sym} 790 -200 0 1 {name=l14 lab=G2}
 C {devices/lab_pin.sym} 790 -180 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 610 -180 0 0 {name=l90 lab=VCTL}

@@ -11,6 +11,7 @@ L 4 -70 -60 70 -60 {}
 L 4 70 -60 70 40 {}
 L 4 70 40 -70 40 {}
 L 4 -70 40 -70 -60 {}
+L 4 -90 20 -70 20 {}
 L 4 -90 -40 -70 -40 {}
 L 4 -90 -20 -70 -20 {}
 L 4 -90 0 -70 0 {}
@@ -21,6 +22,7 @@ L 4 70 20 90 20 {}
 B 5 -92.5 -42.5 -87.5 -37.5 {name=AC1 dir=inout}
 B 5 -92.5 -22.5 -87.5 -17.5 {name=AC2 dir=inout}
 B 5 87.5 -42.5 92.5 -37.5 {name=VDC dir=inout}
+B 5 -92.5 17.5 -87.5 22.5 {name=VCTL dir=inout}
 B 5 87.5 17.5 92.5 22.5 {name=VSS dir=inout}
 B 5 -92.5 -2.5 -87.5 2.5 {name=EN dir=in}
 B 5 87.5 -22.5 92.5 -17.5 {name=G1 dir=out}
@@ -28,6 +30,7 @@ B 5 87.5 -2.5 92.5 2.5 {name=G2 dir=out}
 T {AC1} -65 -47 0 0 0.2 0.2 {}
 T {AC2} -65 -27 0 0 0.2 0.2 {}
 T {EN} -65 -7 0 0 0.2 0.2 {}
+T {VCTL} -65 13 0 0 0.2 0.2 {}
 T {VDC} 65 -47 0 1 0.2 0.2 {}
 T {G1} 65 -27 0 1 0.2 0.2 {}
 T {G2} 65 -7 0 1 0.2 0.2 {}

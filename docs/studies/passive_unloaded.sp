@@ -10,8 +10,9 @@ Rsrc nsrc ac1 1
 Rdc1 ac1 0 10meg
 Rdc2 ac2 0 10meg
 
-* Hold EN low, so the PMOS gates follow the other AC node as at cold start
-Xdut ac1 ac2 vdc 0 0 g1 g2 rectifier
+* Hold EN low, so the PMOS gates follow the other AC node as at cold start.
+* VCTL is tied to VDC, because the idle drivers draw nothing from it.
+Xdut ac1 ac2 vdc vdc 0 0 g1 g2 rectifier
 Rload vdc 0 {rl}
 
 .tran 0.1n {tstop} 0 0.1n uic

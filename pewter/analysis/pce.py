@@ -51,6 +51,7 @@ class Devices:
 
     On-resistances of one switch and the coil's source resistance in Ohm, the
     gate of each switch type, the active diodes' supply current from VDC and
+    VCTL (one rail at 4 V peak, where the control rail ties VCTL to VDC) and
     the sink current that a comparator draws from its AC node while that node
     is above VDC, in A. stages_n and stages_p are the gates of one active
     diode's gain stages and driver that swing every cycle.

@@ -1,0 +1,121 @@
+# Control-rail figures from the raw waveforms
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from pce_from_load import CYCLES, FREQ, LEAST_POINTS_PER_CYCLE, RawError, integral, read_raw, vector  # noqa: E402
+
+# Enable time reported when RDY never rises, finite so that it fails any row rather than the parse
+NEVER_US = 1000.0
+# RDY must also pass this level, because below it no enable device is on at ss_cold (NMOS threshold
+# 0.91 V), and both nets start at zero
+ENABLE_FLOOR_V = 1.0
+NAMES = ("vctl_v", "vctl_min_v", "vctl_peak_v", "enable_us", "vdc_before_v", "vdc_after_v")
+
+
+def lowest(time, values, start, stop):
+    """Lowest value of the sampled waveform from start to stop, with both ends interpolated."""
+    inside = values[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, values)
+    return float(min(ends.min(), inside.min(initial=np.inf)))
+
+
+def window(time, freq=FREQ, cycles=CYCLES):
+    """Start and stop of the last cycles periods of the run."""
+    period = 1 / freq
+    stop = float(time[-1])
+    start = stop - cycles * period
+    span = stop - time[0]
+    if span < 2 * cycles * period * (1 - 1e-9):
+        raise RawError(f"the run covers {span * 1e6:.6g} us, shorter than two windows of {cycles} cycles "
+                       f"({2 * cycles * period * 1e6:.6g} us)")
+
+    # Count each cycle on its own, because ngspice steps finely at the edges and coarsely in between
+    edges = start + period * np.arange(cycles + 1)
+    edges[-1] = stop
+    for number in range(cycles):
+        points = np.searchsorted(time, edges[number + 1], "right") - np.searchsorted(time, edges[number], "left")
+        if points < LEAST_POINTS_PER_CYCLE:
+            raise RawError(f"cycle {number + 1} of the window ({edges[number] * 1e6:.6g} us to "
+                           f"{edges[number + 1] * 1e6:.6g} us) holds {points} time points, "
+                           f"fewer than {LEAST_POINTS_PER_CYCLE}")
+    return start, stop
+
+
+def enable_time(time, vctl, rdy):
+    """First time at which RDY rises through half of VCTL and the floor, or None."""
+    excess = rdy - np.maximum(vctl / 2, ENABLE_FLOOR_V)
+    rising = np.flatnonzero((excess[:-1] < 0) & (excess[1:] >= 0))
+    if not rising.size:
+        return None
+    before = rising[0]
+    fraction = -excess[before] / (excess[before + 1] - excess[before])
+    return float(time[before] + fraction * (time[before + 1] - time[before]))
+
+
+def figures(vectors, freq=FREQ, cycles=CYCLES):
+    """The figures as a dict, and the notes that go with them."""
+    time = vectors["time"]
+    vctl = vector(vectors, "v(vctl)")
+    rdy = vector(vectors, "v(rdy)")
+    vdc = vector(vectors, "v(vdc)")
+    period = 1 / freq
+    start, stop = window(time, freq, cycles)
+
+    # Rail over the window and the run
+    result = {
+        "vctl_v": integral(time, vctl, start, stop) / (stop - start),
+        "vctl_min_v": lowest(time, vctl, start, stop),
+        "vctl_peak_v": float(vctl.max()),
+    }
+    notes = []
+
+    # Enable and VDC on either side of it
+    enable = enable_time(time, vctl, rdy)
+    if enable is None:
+        result.update(enable_us=NEVER_US, vdc_before_v=0.0, vdc_after_v=0.0)
+        notes.append(f"RDY never rises through half of VCTL and {ENABLE_FLOOR_V:g} V, so enable_us is {NEVER_US:g} "
+                     "and the VDC figures around the enable are 0")
+    else:
+        # Take VDC before an enable in the first cycle from the start of the run
+        early = max(enable - period, float(time[0]))
+        if enable <= early:
+            raise RawError(f"RDY rises at {enable * 1e6:.6g} us, at the start of the run, "
+                           "so VDC before the enable cannot be read")
+        if enable + period > stop:
+            raise RawError(f"RDY rises at {enable * 1e6:.6g} us, less than one input cycle before the run ends, "
+                           "so VDC after the enable cannot be read")
+        result["enable_us"] = enable * 1e6
+        result["vdc_before_v"] = integral(time, vdc, early, enable) / (enable - early)
+        result["vdc_after_v"] = lowest(time, vdc, enable + period, stop)
+
+    for name, value in result.items():
+        if not math.isfinite(value):
+            raise RawError(f"{name} is {value}, not a finite number")
+    return result, notes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Control-rail figures from an ngspice raw file.")
+    parser.add_argument("raw", help="raw file that the deck wrote (binary or ascii)")
+    parser.add_argument("--log", help="the deck's log, accepted as the other post scripts accept it and not read")
+    args = parser.parse_args(argv)
+    try:
+        result, notes = figures(read_raw(args.raw))
+    except RawError as error:
+        print(f"rail_figures: error: {error}", file=sys.stderr)
+        return 1
+    for name in NAMES:
+        print(f"{name} = {result[name]:.9g}")
+    for note in notes:
+        print(f"note: {note}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,506 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Control rail devices: the charge pump over VDC, the OR device, and the regulation and drivers-ready detectors} 40 -680 0 0 0.4 0.4 {}
+C {devices/iopin.sym} 80 -600 0 0 {name=p1 lab=VDC}
+C {devices/iopin.sym} 80 -570 0 0 {name=p2 lab=VCTL}
+C {devices/iopin.sym} 80 -540 0 0 {name=p3 lab=VSS}
+C {devices/ipin.sym} 80 -510 0 0 {name=p4 lab=EN}
+C {devices/opin.sym} 80 -480 0 0 {name=p5 lab=RDY}
+C {devices/iopin.sym} 80 -450 0 0 {name=p6 lab=x1}
+C {devices/iopin.sym} 80 -420 0 0 {name=p7 lab=x2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 -340 0 0 {name=MMN1
+L=0.5
+W=40
+nf=8
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -370 0 1 {name=l1 lab=x1}
+C {devices/lab_pin.sym} 340 -340 0 0 {name=l2 lab=x2}
+C {devices/lab_pin.sym} 380 -310 0 1 {name=l3 lab=pb}
+C {devices/lab_pin.sym} 380 -340 0 1 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 -340 0 0 {name=MMN2
+L=0.5
+W=40
+nf=8
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -370 0 1 {name=l5 lab=x2}
+C {devices/lab_pin.sym} 540 -340 0 0 {name=l6 lab=x1}
+C {devices/lab_pin.sym} 580 -310 0 1 {name=l7 lab=pb}
+C {devices/lab_pin.sym} 580 -340 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 -340 0 0 {name=MMP1
+L=0.5
+W=40
+nf=8
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -370 0 1 {name=l9 lab=po}
+C {devices/lab_pin.sym} 740 -340 0 0 {name=l10 lab=x2}
+C {devices/lab_pin.sym} 780 -310 0 1 {name=l11 lab=x1}
+C {devices/lab_pin.sym} 780 -340 0 1 {name=l12 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -340 0 0 {name=MMP2
+L=0.5
+W=40
+nf=8
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -370 0 1 {name=l13 lab=po}
+C {devices/lab_pin.sym} 940 -340 0 0 {name=l14 lab=x1}
+C {devices/lab_pin.sym} 980 -310 0 1 {name=l15 lab=x2}
+C {devices/lab_pin.sym} 980 -340 0 1 {name=l16 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -340 0 0 {name=MMS
+L=0.5
+W=80
+nf=8
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -370 0 1 {name=l17 lab=VDC}
+C {devices/lab_pin.sym} 1140 -340 0 0 {name=l18 lab=off}
+C {devices/lab_pin.sym} 1180 -310 0 1 {name=l19 lab=pb}
+C {devices/lab_pin.sym} 1180 -340 0 1 {name=l20 lab=VDC}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 -340 0 0 {name=MMQ
+L=0.5
+W=80
+nf=8
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -370 0 1 {name=l21 lab=po}
+C {devices/lab_pin.sym} 1340 -340 0 0 {name=l22 lab=off}
+C {devices/lab_pin.sym} 1380 -310 0 1 {name=l23 lab=VCTL}
+C {devices/lab_pin.sym} 1380 -340 0 1 {name=l24 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -340 0 0 {name=MMO
+L=0.5
+W=20
+nf=4
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -370 0 1 {name=l25 lab=VDC}
+C {devices/lab_pin.sym} 1540 -340 0 0 {name=l26 lab=VCTL}
+C {devices/lab_pin.sym} 1580 -310 0 1 {name=l27 lab=VCTL}
+C {devices/lab_pin.sym} 1580 -340 0 1 {name=l28 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -340 0 0 {name=MR1
+L=2.05
+W=2.05
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 -370 0 1 {name=l29 lab=VCTL}
+C {devices/lab_pin.sym} 1740 -340 0 0 {name=l30 lab=r1}
+C {devices/lab_pin.sym} 1780 -310 0 1 {name=l31 lab=r1}
+C {devices/lab_pin.sym} 1780 -340 0 1 {name=l32 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -140 0 0 {name=MR2
+L=2.05
+W=2.05
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 -170 0 1 {name=l33 lab=r1}
+C {devices/lab_pin.sym} 340 -140 0 0 {name=l34 lab=r2}
+C {devices/lab_pin.sym} 380 -110 0 1 {name=l35 lab=r2}
+C {devices/lab_pin.sym} 380 -140 0 1 {name=l36 lab=r1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 -140 0 0 {name=MR3
+L=2.05
+W=2.05
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -170 0 1 {name=l37 lab=r2}
+C {devices/lab_pin.sym} 540 -140 0 0 {name=l38 lab=rd}
+C {devices/lab_pin.sym} 580 -110 0 1 {name=l39 lab=rd}
+C {devices/lab_pin.sym} 580 -140 0 1 {name=l40 lab=r2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 -140 0 0 {name=MRL
+L=4.16
+W=1.04
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 -170 0 1 {name=l41 lab=rd}
+C {devices/lab_pin.sym} 740 -140 0 0 {name=l42 lab=rd}
+C {devices/lab_pin.sym} 780 -110 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 780 -140 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 -140 0 0 {name=MRN
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -170 0 1 {name=l45 lab=rs}
+C {devices/lab_pin.sym} 940 -140 0 0 {name=l46 lab=rd}
+C {devices/lab_pin.sym} 980 -110 0 1 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 980 -140 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -140 0 0 {name=MRP
+L=20
+W=1.04
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 -170 0 1 {name=l49 lab=VCTL}
+C {devices/lab_pin.sym} 1140 -140 0 0 {name=l50 lab=VSS}
+C {devices/lab_pin.sym} 1180 -110 0 1 {name=l51 lab=rs}
+C {devices/lab_pin.sym} 1180 -140 0 1 {name=l52 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 -140 0 0 {name=MRC
+L=4
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -170 0 1 {name=l53 lab=VCTL}
+C {devices/lab_pin.sym} 1340 -140 0 0 {name=l54 lab=rs}
+C {devices/lab_pin.sym} 1380 -110 0 1 {name=l55 lab=VCTL}
+C {devices/lab_pin.sym} 1380 -140 0 1 {name=l56 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 -140 0 0 {name=MRIP
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 -170 0 1 {name=l57 lab=VCTL}
+C {devices/lab_pin.sym} 1540 -140 0 0 {name=l58 lab=rs}
+C {devices/lab_pin.sym} 1580 -110 0 1 {name=l59 lab=off}
+C {devices/lab_pin.sym} 1580 -140 0 1 {name=l60 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -140 0 0 {name=MRIQ
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 -170 0 1 {name=l61 lab=VCTL}
+C {devices/lab_pin.sym} 1740 -140 0 0 {name=l62 lab=vs}
+C {devices/lab_pin.sym} 1780 -110 0 1 {name=l63 lab=off}
+C {devices/lab_pin.sym} 1780 -140 0 1 {name=l64 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 60 0 0 {name=MRIN
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 30 0 1 {name=l65 lab=off}
+C {devices/lab_pin.sym} 340 60 0 0 {name=l66 lab=rs}
+C {devices/lab_pin.sym} 380 90 0 1 {name=l67 lab=ny}
+C {devices/lab_pin.sym} 380 60 0 1 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 60 0 0 {name=MRIM
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 30 0 1 {name=l69 lab=ny}
+C {devices/lab_pin.sym} 540 60 0 0 {name=l70 lab=vs}
+C {devices/lab_pin.sym} 580 90 0 1 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 580 60 0 1 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 60 0 0 {name=MRK
+L=16.64
+W=1.04
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 30 0 1 {name=l73 lab=off}
+C {devices/lab_pin.sym} 740 60 0 0 {name=l74 lab=VDC}
+C {devices/lab_pin.sym} 780 90 0 1 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 780 60 0 1 {name=l76 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 60 0 0 {name=MV1
+L=2.05
+W=2.05
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 30 0 1 {name=l77 lab=VDC}
+C {devices/lab_pin.sym} 940 60 0 0 {name=l78 lab=vd}
+C {devices/lab_pin.sym} 980 90 0 1 {name=l79 lab=vd}
+C {devices/lab_pin.sym} 980 60 0 1 {name=l80 lab=VDC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 60 0 0 {name=MVL
+L=20
+W=1.04
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 30 0 1 {name=l81 lab=vd}
+C {devices/lab_pin.sym} 1140 60 0 0 {name=l82 lab=vd}
+C {devices/lab_pin.sym} 1180 90 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1180 60 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 60 0 0 {name=MVN
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 30 0 1 {name=l85 lab=vs}
+C {devices/lab_pin.sym} 1340 60 0 0 {name=l86 lab=vd}
+C {devices/lab_pin.sym} 1380 90 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1380 60 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 60 0 0 {name=MVP
+L=20
+W=1.04
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l89 lab=VCTL}
+C {devices/lab_pin.sym} 1540 60 0 0 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1580 90 0 1 {name=l91 lab=vs}
+C {devices/lab_pin.sym} 1580 60 0 1 {name=l92 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 60 0 0 {name=MVC
+L=4
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 30 0 1 {name=l93 lab=VCTL}
+C {devices/lab_pin.sym} 1740 60 0 0 {name=l94 lab=vs}
+C {devices/lab_pin.sym} 1780 90 0 1 {name=l95 lab=VCTL}
+C {devices/lab_pin.sym} 1780 60 0 1 {name=l96 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 260 0 0 {name=MMV
+L=0.5
+W=40
+nf=8
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 230 0 1 {name=l97 lab=VDC}
+C {devices/lab_pin.sym} 340 260 0 0 {name=l98 lab=vs}
+C {devices/lab_pin.sym} 380 290 0 1 {name=l99 lab=VCTL}
+C {devices/lab_pin.sym} 380 260 0 1 {name=l100 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 260 0 0 {name=MD1
+L=2.05
+W=2.05
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 230 0 1 {name=l101 lab=VCTL}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l102 lab=dd}
+C {devices/lab_pin.sym} 580 290 0 1 {name=l103 lab=dd}
+C {devices/lab_pin.sym} 580 260 0 1 {name=l104 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 260 0 0 {name=MDL
+L=20
+W=1.04
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 230 0 1 {name=l105 lab=dd}
+C {devices/lab_pin.sym} 740 260 0 0 {name=l106 lab=VCTL}
+C {devices/lab_pin.sym} 780 290 0 1 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 780 260 0 1 {name=l108 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 260 0 0 {name=MDN
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l109 lab=ds}
+C {devices/lab_pin.sym} 940 260 0 0 {name=l110 lab=dd}
+C {devices/lab_pin.sym} 980 290 0 1 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 980 260 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 260 0 0 {name=MDP
+L=2.08
+W=1.04
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 230 0 1 {name=l113 lab=VCTL}
+C {devices/lab_pin.sym} 1140 260 0 0 {name=l114 lab=dd}
+C {devices/lab_pin.sym} 1180 290 0 1 {name=l115 lab=ds}
+C {devices/lab_pin.sym} 1180 260 0 1 {name=l116 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 260 0 0 {name=MDC
+L=4
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 230 0 1 {name=l117 lab=VCTL}
+C {devices/lab_pin.sym} 1340 260 0 0 {name=l118 lab=ds}
+C {devices/lab_pin.sym} 1380 290 0 1 {name=l119 lab=VCTL}
+C {devices/lab_pin.sym} 1380 260 0 1 {name=l120 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 260 0 0 {name=MDH
+L=20
+W=1.04
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 230 0 1 {name=l121 lab=VCTL}
+C {devices/lab_pin.sym} 1540 260 0 0 {name=l122 lab=ds}
+C {devices/lab_pin.sym} 1580 290 0 1 {name=l123 lab=dd}
+C {devices/lab_pin.sym} 1580 260 0 1 {name=l124 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 260 0 0 {name=MGIP
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 230 0 1 {name=l125 lab=VCTL}
+C {devices/lab_pin.sym} 1740 260 0 0 {name=l126 lab=ds}
+C {devices/lab_pin.sym} 1780 290 0 1 {name=l127 lab=dsb}
+C {devices/lab_pin.sym} 1780 260 0 1 {name=l128 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 460 0 0 {name=MGIN
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 430 0 1 {name=l129 lab=dsb}
+C {devices/lab_pin.sym} 340 460 0 0 {name=l130 lab=ds}
+C {devices/lab_pin.sym} 380 490 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 380 460 0 1 {name=l132 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 460 0 0 {name=MGP1
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 430 0 1 {name=l133 lab=VCTL}
+C {devices/lab_pin.sym} 540 460 0 0 {name=l134 lab=dsb}
+C {devices/lab_pin.sym} 580 490 0 1 {name=l135 lab=nr}
+C {devices/lab_pin.sym} 580 460 0 1 {name=l136 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 460 0 0 {name=MGP2
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 430 0 1 {name=l137 lab=VCTL}
+C {devices/lab_pin.sym} 740 460 0 0 {name=l138 lab=EN}
+C {devices/lab_pin.sym} 780 490 0 1 {name=l139 lab=nr}
+C {devices/lab_pin.sym} 780 460 0 1 {name=l140 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 460 0 0 {name=MGN1
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 430 0 1 {name=l141 lab=nr}
+C {devices/lab_pin.sym} 940 460 0 0 {name=l142 lab=dsb}
+C {devices/lab_pin.sym} 980 490 0 1 {name=l143 lab=nx}
+C {devices/lab_pin.sym} 980 460 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 460 0 0 {name=MGN2
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 430 0 1 {name=l145 lab=nx}
+C {devices/lab_pin.sym} 1140 460 0 0 {name=l146 lab=EN}
+C {devices/lab_pin.sym} 1180 490 0 1 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 1180 460 0 1 {name=l148 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 460 0 0 {name=MGC
+L=4
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 430 0 1 {name=l149 lab=VCTL}
+C {devices/lab_pin.sym} 1340 460 0 0 {name=l150 lab=nr}
+C {devices/lab_pin.sym} 1380 490 0 1 {name=l151 lab=VCTL}
+C {devices/lab_pin.sym} 1380 460 0 1 {name=l152 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 460 0 0 {name=MOP
+L=0.5
+W=8
+nf=4
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 430 0 1 {name=l153 lab=VCTL}
+C {devices/lab_pin.sym} 1540 460 0 0 {name=l154 lab=nr}
+C {devices/lab_pin.sym} 1580 490 0 1 {name=l155 lab=RDY}
+C {devices/lab_pin.sym} 1580 460 0 1 {name=l156 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 460 0 0 {name=MON
+L=0.52
+W=4.16
+nf=4
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 430 0 1 {name=l157 lab=RDY}
+C {devices/lab_pin.sym} 1740 460 0 0 {name=l158 lab=nr}
+C {devices/lab_pin.sym} 1780 490 0 1 {name=l159 lab=VSS}
+C {devices/lab_pin.sym} 1780 460 0 1 {name=l160 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 660 0 0 {name=MOK
+L=16.64
+W=1.04
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 630 0 1 {name=l161 lab=RDY}
+C {devices/lab_pin.sym} 340 660 0 0 {name=l162 lab=VDC}
+C {devices/lab_pin.sym} 380 690 0 1 {name=l163 lab=VSS}
+C {devices/lab_pin.sym} 380 660 0 1 {name=l164 lab=VSS}

@@ -1,6 +1,6 @@
 # Rules for the blocks not yet built
 
-Only the bridge power stage and its storage capacitor exist so far. The blocks that are still to be designed must meet the rules below, which came out of the second review of the plan. This note serves as the description of each block until the block has a design note of its own. Each rule carries its own rows, which stay on the pending list until the block and its bench exist. Every number names the study or hand calculation that produced it. The study decks are in `docs/studies/` (see [Running the studies](#running-the-studies)).
+Only the bridge power stage, its storage capacitor, its active diodes and the control rail exist so far. The blocks that are still to be designed must meet the rules below, which came out of the second review of the plan. This note serves as the description of each block until the block has a design note of its own. Each rule carries its own rows, which stay on the pending list until the block and its bench exist. Every number names the study or hand calculation that produced it. The study decks are in `docs/studies/` (see [Running the studies](#running-the-studies)).
 
 ## Overvoltage detector and step bench
 

@@ -52,6 +52,7 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `signoff run signoff/frontend.toml -j 6`, with the control rail (final layout of `docs/control.md`), rail and handover benches, three bridge faults | 8 cores, beside a pytest run | 9 min 16 s | spec 314 s, faults 241 s, drc 128 s; a rail run of 8 us took 117 s at tt with six runs at once |
 | `signoff run signoff/frontend.toml`, with the active diodes and the three bridge faults | 8 cores | not timed | faults 131 s (bridge_tenth_width and cross_gates_pce at three corners, cross_gates_lvs), spec 119 s, drc 111 s |
 | `signoff run signoff/frontend.toml`, with the guard rings of `docs/bridge.md` | 8 cores, beside the primitives run | not timed | drc 108 s, spec 49 s, pex 25 s, lvs 14 s |
 | `signoff run signoff/primitives.toml`, same | 8 cores, beside the frontend run | not timed | drc 44 s, spec 6 s |
@@ -84,9 +85,11 @@ The projection assumes that the finished front end (comparators, control rail, r
 | step | 3 corners | 15 us | 15 min |
 | por | 3 corners and 40 samples | 10 us of forced ramps at about 2 s per us | 20 min |
 | model | 5 input peaks at tt | 5 us | 9 min |
+| rail (control rail at 1.5 V and 5 V peak) | 3 corners, 2 peaks | 8 us | 16 min |
+| handover (1.5 V peak, 10 kOhm) | ss_cold | 8 us | 3 min |
 | faults bridge_tenth_width, cross_gates_pce | 3 corners each | 4.4 us | 10 min |
 | fault por_hysteresis_threshold | 3 corners and 40 samples | 10 us | 20 min |
 | faults cross_gates_lvs, por_hysteresis_lvs, model_mode_swap | LVS twice, model once | | 10 min |
 | drc, lvs, pex of every cell | | | 10 min |
 
-The total is about 145 CPU minutes, or 73 minutes on 2 cores, which is over the 40-minute budget. At a maximum step of 0.5 ns the simulation rate improves by about four times (measured on the rectifier above). Library loading, DRC and LVS do not improve, so the projection falls to about 50 CPU minutes, or 25 minutes on 2 cores. The step will be raised, bench by bench, once each bench's figures are shown to agree with the 0.1 ns run. No corner, sample or fault is dropped.
+The total is about 164 CPU minutes, or 82 minutes on 2 cores, which is over the 40-minute budget. At a maximum step of 0.5 ns the simulation rate improves by about four times (measured on the rectifier above). Library loading, DRC and LVS do not improve, so the projection falls to about 57 CPU minutes, or 29 minutes on 2 cores. The step will be raised, bench by bench, once each bench's figures are shown to agree with the 0.1 ns run. No corner, sample or fault is dropped.
