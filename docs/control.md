@@ -84,3 +84,5 @@ These schematic versions were run at the three corners at 1.5 V peak (decks outs
 | Pump regulated to VDC plus a PMOS threshold | VCTL 1.3 to 2.0 V mean, turn-off delay 2.7 to 8.8 ns |
 
 A fix needs both a stronger pump and a comparator whose first stage accepts a supply well above VDC. A level shifter after the common-gate stage, and pump switches with boosted gates, are the next steps. The enable pulse of P2's body diode at the hand-over (`docs/bridge.md`) is also still open, because RDY starts the bias and releases the passive drive at the same time.
+
+`make characterise` and `make injection-study` were not run again with the control rail, so `docs/characterisation.md` and `docs/injection.md` describe the rectifier before it. Both now take the control rail's netlist with the rectifier's.
