@@ -7,7 +7,8 @@ NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 
 # Devices of one active diode: name, type, width, fingers, length, design current in mA, D, G, S, B.
 # The comparator's inputs and the passive drive stay on VDC and the AC node.
-# Bias, gain stages and driver run from VCTL, so they work at 1.5 V peak.
+# Bias, gain stages and driver run from VCTL, which the control rail lifts
+# above VDC at low input.
 ACTIVE_DIODE = (
     # bias, off while EN is low
     ("mb1", PFET, 2.4, 1, 6, 0.1, "vbn", "enb", "VCTL", "VCTL"),

@@ -17,7 +17,7 @@ The benches wire `control` beside `rectifier` (`benches/bridge_circuit.inc`): RD
 
 The pump is a cross-coupled doubler over VDC. The flying capacitors CF1 and CF2 (16 units of 30 um each, 29.2 pF nominal) have their bottom plates on AC1 and AC2. The NMOS pair mn1 and mn2 charges each top plate from the base node while its AC node is low, and the PMOS pair mp1 and mp2 passes it to VCTL while its AC node is high. Each pair has its gates cross-coupled to the other top plate. Unloaded, VCTL heads for VDC plus the swing of one AC node, which is about the input peak. The storage CC (12 units, 21.9 pF nominal) holds VCTL between pump strokes.
 
-The pump is stopped by two PMOS switches that share the gate OFF. ms cuts the base from VDC, and mq cuts the pump's output from VCTL. Both are needed. With the base alone cut, the drains of mn1 and mn2 clamp the top plates at one diode below VSS, and the pump then runs from VSS through those junctions into VCTL. On the extracted cell that stroke took 1.3 mW from the coil at 4 V peak into 1 kOhm, and PCE fell by about 10 points. The schematic does not show it, because its transistors have no drain areas and so no junctions. With both switches open the top plates float between the clamps, and the cell draws 0.4 uW from AC1 and AC2 in the same run.
+The pump is stopped by two PMOS switches that share the gate OFF. ms cuts the base from VDC, and mq cuts the pump's output from VCTL. Both are needed. With the base alone cut, the drains of mn1 and mn2 clamp the top plates at one diode below VSS, and the pump then runs from VSS through those junctions into VCTL. On the extracted cell that stroke took 1.3 mW from the coil at 4 V peak into 1 kOhm, and PCE fell by about 10 points. The schematic runs did not show it. Their transistors have no drain areas, so they have no drain junctions. With both switches open the top plates float between the clamps, and in the same run the cell draws less than 2 uW from AC1 and AC2 together.
 
 OFF rises when VCTL or VDC is high:
 
@@ -26,13 +26,13 @@ OFF rises when VCTL or VDC is high:
 | Regulation (r1 to r3, rl, rn, rp) | three PMOS diodes and an NMOS diode from VCTL | stops the pump, so that VCTL stays below the oxide's rating at intermediate input |
 | VDC (v1, vl, vn, vp) | a PMOS diode and an NMOS diode from VDC | stops the pump and closes mv, which ties VCTL to VDC |
 
-With VDC above its detector's level, VCTL is VDC less the drop across mv. At 4 V and 5 V peak the active diodes therefore run from VDC as before, and the pump costs nothing. mo, a PMOS diode from VDC with its body on VCTL, is the OR of the plan. It lifts VCTL from VDC before the pump starts, and it blocks current from VCTL back into VDC.
+With VDC above its detector's level, VCTL is VDC less the drop across mv. At 4 V and 5 V peak the active diodes therefore run from VDC as before, and the pump itself draws nothing. mo, a PMOS diode from VDC with its body on VCTL, is the OR of the plan. It lifts VCTL from VDC before the pump starts, and it blocks current from VCTL back into VDC.
 
 ## Drivers-ready level
 
 d1 (a PMOS diode) and dl (a long NMOS whose gate is VCTL) set a node that rises once VCTL passes a PMOS threshold and the current of dl. dn and dp invert it, and dh adds hysteresis. RDY is EN and the detector's output. The level tracks the thresholds of the corner, as the comparators' own minimum supply does.
 
-At power-up every node of the logic starts at VSS, and below a PMOS threshold on VCTL no gate is defined. Three measures keep the defaults safe. PMOS capacitors from VCTL (rc, dc and gc) pull the inverted nodes up with VCTL, and the keepers rk and ok, whose gates are VDC, hold OFF and RDY low while VCTL is too low for any PMOS to turn on. Without the keepers the first layouts started with OFF high, so the pump never ran, and with RDY high, so the comparators loaded VCTL at 0.9 V.
+At power-up every node of the logic starts at VSS, and below a PMOS threshold on VCTL no gate is defined. Two measures keep the defaults safe. PMOS capacitors from VCTL (rc, dc and gc) pull the inverted nodes up with VCTL, and the keepers rk and ok, whose gates are VDC, hold OFF and RDY low while VCTL is too low for any PMOS to turn on. Without the keepers, schematic versions started with OFF high, so the pump never ran, and with RDY high, so the comparators loaded VCTL at about 1 V.
 
 ## Minimum supply of the active diodes
 
@@ -48,7 +48,7 @@ The study `docs/studies/min_supply.sp` runs the extracted rectifier at ss_cold w
 | 2.8 V | not measured | 0.477 V |
 | 3.3 V | not measured | 0.476 V |
 
-By linear interpolation the delay reaches 2 ns at 1.94 V, so that is the comparators' minimum supply at ss_cold. The study also shows an upper limit, which the plan did not foresee. Above about 2.3 V the active diodes collapse VDC. The first gain stage runs from VCTL, but its input, the comparator's output, only rises to the AC node, which is near VDC. Once VCTL is more than a PMOS threshold above VDC, that stage's PMOS stays on, the driver never turns the switch off, and the switch conducts backwards. A ratioed first stage (PMOS 2.4/1 um against NMOS 8.8/0.5 um) and a wider input pair (17.6 um) removed the collapse in schematic runs. In a sign-off run they slowed the turn-off at 4 V peak to 2.1 to 3.6 ns, PCE fell to 78.5, 79.8 and 76.9 %, and pce_hand_model failed at 6.0 to 7.9 points. The drawn sizes are therefore those of the active diodes before the rail. The runs were made with `docs/studies/run_study.sh` on the rectifier that the final `signoff run signoff/frontend.toml` of `docs/runs.md` extracted.
+By linear interpolation the delay reaches 2 ns at 1.94 V, so that is the comparators' minimum supply at ss_cold. The study also shows an upper limit, which the plan did not foresee. From 2.4 V up the active diodes pull VDC down, to 0.48 V at 2.8 V. The likely cause is the first gain stage. It runs from VCTL, but its input, the comparator's output, only rises to the AC node, which is near VDC. Once VCTL is more than a PMOS threshold above VDC, that stage's PMOS stays on, and the switch is no longer turned off in time. A ratioed first stage (PMOS 2.4/1 um against NMOS 8.8/0.5 um) and a wider input pair (17.6 um) removed the collapse in schematic runs. In a sign-off run they slowed the turn-off at 4 V peak to 2.1 to 3.6 ns, PCE fell to 78.5, 79.8 and 76.9 %, and pce_hand_model failed at 6.0 to 7.9 points. The drawn sizes are therefore those of the active diodes before the rail. The runs were made with `docs/studies/run_study.sh` on the rectifier that the final `signoff run signoff/frontend.toml` of `docs/runs.md` extracted.
 
 ## Results
 
@@ -64,13 +64,13 @@ The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail
 | Highest VCTL at 5 V peak | 4.586 V | 4.543 V | 4.620 V | rail_clamp, at most 5 V |
 | Hand-over case, lowest VDC after the enable | | never enabled (VCTL 2.69 V) | | handover_hold, at least 0.99 V (stretch) |
 
-At 4 V peak the VDC detector ties VCTL to VDC, so the bridge rows are judged with the active diodes on the rail as at high input. In the same run PCE is 79.68, 79.60 and 79.11 % and VCE 85.37, 86.29 and 84.39 % at tt, ss_cold and ff_hot, and pce_hand_model reads 4.49, 4.78 and 4.68 points. PCE is 0.9 to 1.4 points lower than before the rail, mostly because the rail's detectors and keepers draw 51, 64 and 46 uA from VDC at 3.3 V with RDY high (an operating point of the extracted cell at each corner). The hand analysis counts that current with the drivers' own (benches/hand.inc).
+At 4 V peak the VDC detector ties VCTL to VDC, so the bridge rows are judged with the active diodes on the rail as at high input. In the same run PCE is 79.68, 79.60 and 79.11 % and VCE 85.37, 86.29 and 84.39 % at tt, ss_cold and ff_hot, and pce_hand_model reads 4.49, 4.78 and 4.68 points. PCE is 0.9 to 1.4 points lower than before the rail, mostly because the rail's detectors and keepers draw 51, 64 and 46 uA from VDC at 3.3 V with RDY high. Those figures come from an operating point of the extracted cell alone at each corner, in a deck outside the repository. The bridge bench's own operating point (`benches/hand.inc`) measures the active diodes and the rail together at 159, 187 and 148 uA.
 
 The control rail's figures for the brown-out rule (`docs/rules.md`) are these. At 4 V peak VCTL equals VDC less the drop across mv. C_ctl is 21.9 pF nominal. I_ctl is the active diodes' current and the rail's own, 159, 187 and 148 uA at 3.3 V at tt, ss_cold and ff_hot (the hand analysis's operating point). The detector and the PGOOD logic are not built, so their minimum supply is not known yet. With that I_ctl, C_ctl alone would droop 2.4 V in 328 ns, so the brown-out detector will need its own supply or a much smaller load.
 
 ## What is not met
 
-At 1.5 V peak the pump cannot hold VCTL with the active diodes running. The diodes draw about 60 uA from VCTL at 2.4 V in schematic runs, of which the two switches' gates take 25 to 55 uA by hand (0.46 to 1 pF each, swung to 2.4 V at 13.56 MHz), while the pump's swing is only the AC node's 1.4 V and its switches see a gate drive of VCTL less VDC, near the PMOS threshold at ss_cold. At ss_cold the unloaded VCTL of 2.71 V stays below the drivers-ready level, so the bridge stays passive and VDC holds, but rail_enable and the hand-over case are not reached. At tt the diodes take over at 1.2 us and VCTL sags to 2.17 V. VDC falls from 1.31 V to 1.21 V, which stays above the POR's falling threshold. At ff_hot VCTL sags to 2.18 V and VDC holds. rail_vctl, rail_enable and handover_hold are therefore stretch rows, listed under `unbuilt:control_rail` in the pending list, and the hand-over case is listed as `misses:handover_ss_cold`.
+At 1.5 V peak the pump cannot hold VCTL with the active diodes running. The diodes draw about 60 uA from VCTL at 2.4 V in schematic runs, of which the two switches' gates take about 30 uA by hand (0.46 pF each when on, swung to 2.4 V at 13.56 MHz), while the pump's swing is only the AC node's 1.4 V and its switches see a gate drive of VCTL less VDC, near the PMOS threshold at ss_cold. At ss_cold the unloaded VCTL of 2.71 V stays below the drivers-ready level, so the bridge stays passive and VDC holds, but rail_enable and the hand-over case are not reached. At tt the diodes take over at 1.2 us and VCTL sags to 2.17 V. VDC falls from 1.31 V to 1.21 V, which stays above the POR's falling threshold. At ff_hot VCTL sags to 2.18 V and VDC holds. rail_vctl, rail_enable and handover_hold are therefore stretch rows, listed under `unbuilt:control_rail` in the pending list, and the hand-over case is listed as `misses:handover_ss_cold`.
 
 These schematic versions were run at the three corners at 1.5 V peak (decks outside the repository, not kept). None reached 2.4 V with the diodes running.
 
