@@ -62,6 +62,7 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 | `signoff run signoff/frontend.toml`, earlier rectifier | 8 cores | 6 min 14 s | drc 371 s, spec 185 s (bridge and heavy at three corners, six runs at once) |
 | `signoff run signoff/primitives.toml`, earlier rectifier | 8 cores | 1 min 34 s | drc 93 s, spec 12 s |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, hand analysis in the bridge bench | 2 cores (taskset) | 12 min 2 s | frontend spec 315 s, frontend faults 268 s, frontend drc 100 s, pytest 83 s |
+| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, control rail with the rail and hand-over benches and the three bridge faults | 2 cores (taskset) | 23 min 31 s | frontend spec 874 s, frontend faults 397 s, frontend drc 127 s, pytest 91 s |
 | `make characterise` (12 runs of the bridge bench at tt, three at a time) | 8 cores, beside a sign-off run | 5 min 13 s | about 75 s a run |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, active diodes and the three bridge faults | 2 cores (taskset) | 9 min 41 s | frontend spec 304 s, frontend faults 176 s, frontend drc 154 s, pytest 50 s |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, guard rings, passive PMOS gates | 2 cores (taskset) | 4 min 4 s | |
