@@ -255,3 +255,38 @@ def test_internal_nets_match_up_to_naming():
 def test_missing_subcircuit_is_reported():
     print("a netlist without the cell's subcircuit")
     assert compare(FLAT, GENERATED, "bridge") != []
+
+
+# Table-driven schematics
+
+def load_from_tables():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("from_tables", SCHEMATICS / "from_tables.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_table_driven_schematics_match_their_tables():
+    from_tables = load_from_tables()
+    assert from_tables.main(["--check"]) == 0
+
+
+def test_table_driven_schematic_with_a_changed_width_differs(tmp_path):
+    from_tables = load_from_tables()
+    table, origin, per_row = from_tables.SCHEMATICS["active_diode.sch"]
+    path = tmp_path / "active_diode.sch"
+    text = (SCHEMATICS / "active_diode.sch").read_text()
+    path.write_text(text.replace("name=MDP\nL=0.5\nW=60", "name=MDP\nL=0.5\nW=6", 1))
+    print("MDP drawn at 6 um against the table's 60 um", flush=True)
+    assert path.read_text() != text
+    assert from_tables.written(path, table, origin, per_row) == text
+
+
+def test_table_driven_schematic_without_devices_is_refused(tmp_path):
+    from_tables = load_from_tables()
+    table, origin, per_row = from_tables.SCHEMATICS["control_row.sch"]
+    path = tmp_path / "control_row.sch"
+    path.write_text("v {xschem version=3.4.5 file_version=1.2}\nG {}\n")
+    with pytest.raises(ValueError, match="no device block"):
+        from_tables.written(path, table, origin, per_row)

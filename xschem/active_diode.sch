@@ -12,6 +12,7 @@ C {devices/iopin.sym} 80 -310 0 0 {name=p4 lab=VCTL}
 C {devices/iopin.sym} 80 -280 0 0 {name=p5 lab=VSS}
 C {devices/ipin.sym} 80 -250 0 0 {name=p6 lab=EN}
 C {devices/opin.sym} 80 -220 0 0 {name=p7 lab=G}
+T {Devices written by xschem/from_tables.py from the table in pewter; edit the table, not them.} 40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -160 0 0 {name=MMB1
 L=6
 W=2.4

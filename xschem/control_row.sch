@@ -12,6 +12,7 @@ C {devices/ipin.sym} 80 -510 0 0 {name=p4 lab=EN}
 C {devices/opin.sym} 80 -480 0 0 {name=p5 lab=RDY}
 C {devices/iopin.sym} 80 -450 0 0 {name=p6 lab=x1}
 C {devices/iopin.sym} 80 -420 0 0 {name=p7 lab=x2}
+T {Devices written by xschem/from_tables.py from the table in pewter; edit the table, not them.} 40 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 -340 0 0 {name=MMN1
 L=0.5
 W=40
