@@ -52,7 +52,7 @@ The schematics and symbols in `xschem/` use the kit's xschem library. Open them 
 xschem --rcfile xschem/xschemrc xschem/rectifier.sch
 ```
 
-The pytest case `tests/test_xschem.py` compares every exported schematic with the generator's netlist, device by device. A schematic that differs from the layout in a model, a size or a connection fails it.
+The pytest case `tests/test_xschem.py` compares every exported schematic with the generator's netlist, device by device. A schematic that differs from the layout in a model, a size or a connection fails it. The device blocks of `active_diode.sch` and `control_row.sch` are written from the device tables in `pewter/drivers.py` and `pewter/control.py`. After you change a table, run `.venv/bin/python xschem/from_tables.py`, and `tests/test_xschem.py` fails until you do.
 
 ## Repository
 
