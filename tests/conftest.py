@@ -1,10 +1,11 @@
 # Shared set-up of the unit cases
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
+
+import helpers
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -39,7 +40,4 @@ def pytest_collection_modifyitems(config, items):
 @pytest.fixture(scope="session")
 def standalone():
     """benches/standalone.py, which runs a bench deck outside signoff."""
-    spec = importlib.util.spec_from_file_location("standalone", ROOT / "benches" / "standalone.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return helpers.load_module(ROOT / "benches" / "standalone.py")

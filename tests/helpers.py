@@ -1,5 +1,6 @@
 # Running the project's scripts from unit cases
 
+import importlib.util
 import re
 import subprocess
 import sys
@@ -21,3 +22,11 @@ def assert_refused(done, words, script):
     assert done.returncode != 0, f"{script.name} accepted what it must refuse"
     assert not FIGURE.search(done.stdout + done.stderr), f"{script.name} printed something that reads as a figure"
     assert re.search(words, done.stderr, re.I), f"the error does not say {words!r}: {done.stderr}"
+
+
+def load_module(path):
+    """A project script imported by its path, as a module."""
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

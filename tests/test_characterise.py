@@ -1,18 +1,17 @@
 # Sweep driver of the hand analysis and the standalone runner's parameters
 
-import importlib.util
 import sys
 from pathlib import Path
 
 import pytest
 
+import helpers
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import standalone  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("characterise", ROOT / "benches" / "characterise.py")
-characterise = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(characterise)
+characterise = helpers.load_module(ROOT / "benches" / "characterise.py")
 
 
 def test_params_replace_the_first_param_line(tmp_path):

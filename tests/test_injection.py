@@ -1,6 +1,5 @@
 # Junction injection study
 
-import importlib.util
 import json
 import re
 import shutil
@@ -16,9 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "injection.py"
 CASES = ROOT / "tests" / "cases"
 NETLIST = CASES / "injection_netlist.spice"
-spec = importlib.util.spec_from_file_location("injection", SCRIPT)
-injection = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(injection)
+injection = helpers.load_module(SCRIPT)
 
 
 # Worked by hand for the finger in injection_point.json (ad=1.45 pd=10.29 w=10 at scale 1e-6, 0.5 V, 27 C):

@@ -1,6 +1,5 @@
 # PCE from load energy
 
-import importlib.util
 import math
 import re
 import subprocess
@@ -14,9 +13,7 @@ from helpers import run_script
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "pce_from_load.py"
-spec = importlib.util.spec_from_file_location("pce_from_load", SCRIPT)
-pce_from_load = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(pce_from_load)
+pce_from_load = helpers.load_module(SCRIPT)
 
 FREQ = 13.56e6
 PERIOD = 1 / FREQ

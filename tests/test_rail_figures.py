@@ -1,6 +1,5 @@
 # Control-rail figures
 
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -15,9 +14,7 @@ from test_pce_from_load import write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "rail_figures.py"
-spec = importlib.util.spec_from_file_location("rail_figures", SCRIPT)
-rail_figures = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(rail_figures)
+rail_figures = helpers.load_module(SCRIPT)
 
 FREQ = 13.56e6
 PERIOD = 1 / FREQ

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import helpers
 from pewter import design
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -260,11 +261,7 @@ def test_missing_subcircuit_is_reported():
 # Table-driven schematics
 
 def load_from_tables():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("from_tables", SCHEMATICS / "from_tables.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return helpers.load_module(SCHEMATICS / "from_tables.py")
 
 
 def test_table_driven_schematics_match_their_tables():

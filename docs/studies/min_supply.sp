@@ -17,19 +17,14 @@ Xdut ac1 ac2 vdc vctl 0 en g1 g2 rectifier
 Rload vdc 0 {rl}
 
 .tran 0.1n {tstop} 0 0.1n uic
-.save v(vdc) v(dac1) v(dg1) i(vctl)
+Bictl ictl 0 V=-1e6*i(vctl)
+.save v(vdc) v(ictl)
 
-* Turn-off delay of P1 in the second-last cycle, as the bridge bench's turnoff.inc takes it
-Vthr thr 0 5
-Ithr gthr 0 1u
-Xthr gthr gthr thr thr sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1
-Bac1 dac1 0 V=v(ac1)-v(vdc)
-Bgate1 dg1 0 V=v(g1)-v(vdc)+v(thr)-v(gthr)
-.meas tran toff1 TRIG v(dac1) VAL=0 FALL=1 TD={tstop-2/freq} TARG v(dg1) VAL=0 RISE=1 TD={tstop-2/freq}
-.meas tran toff1_ns param='1e9*toff1'
+* Turn-off delay of each active diode, as the bridge bench measures it
 .param twin={20/freq}
+.include turnoff.inc
 .meas tran vdc_mean avg v(vdc) from={tstop-twin} to={tstop}
-.meas tran ictl_ua avg par('-1e6*i(vctl)') from={tstop-twin} to={tstop}
+.meas tran ictl_ua avg v(ictl) from={tstop-twin} to={tstop}
 .control
 run
 quit

@@ -14,6 +14,7 @@ shift 4
 mkdir -p "$folder"
 cd "$folder"
 cp "$corner" corner.inc
+cp "$(dirname "$deck")/../../benches/turnoff.inc" turnoff.inc
 echo ".include \"$netlist\"" > cell.inc
 printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n' > .spiceinit
 

@@ -36,7 +36,7 @@ At power-up every node of the logic starts at VSS, and below a PMOS threshold on
 
 ## Minimum supply of the active diodes
 
-The study `docs/studies/min_supply.sp` runs the extracted rectifier at ss_cold with VCTL forced, 1.5 V peak into 10 kOhm, and the active diodes enabled at 1 us. It prints the turn-off delay of P1 as the bridge bench measures it.
+The study `docs/studies/min_supply.sp` runs the extracted rectifier at ss_cold with VCTL forced, 1.5 V peak into 10 kOhm, and the active diodes enabled at 1 us. It prints the turn-off delays as the bridge bench measures them (`benches/turnoff.inc`, which `run_study.sh` copies into the run folder), and the table gives P1's.
 
 | VCTL | Turn-off delay of P1 | Mean VDC |
 |---|---|---|
@@ -70,7 +70,7 @@ The control rail's figures for the brown-out rule (`docs/rules.md`) are these. A
 
 ## What is not met
 
-At 1.5 V peak the pump cannot hold VCTL with the active diodes running. The diodes draw about 60 uA from VCTL at 2.4 V in schematic runs, of which the two switches' gates take about 30 uA by hand (0.46 pF each when on, swung to 2.4 V at 13.56 MHz), while the pump's swing is only the AC node's 1.4 V and its switches see a gate drive of VCTL less VDC, near the PMOS threshold at ss_cold. At ss_cold the unloaded VCTL of 2.71 V stays below the drivers-ready level, so the bridge stays passive and VDC holds, but rail_enable and the hand-over case are not reached. At tt the diodes take over at 1.2 us and VCTL sags to 2.17 V. VDC falls from 1.31 V to 1.21 V, which stays above the POR's falling threshold. At ff_hot VCTL sags to 2.18 V and VDC holds. rail_vctl, rail_enable and handover_hold are therefore stretch rows, listed under `unbuilt:control_rail` in the pending list, and the hand-over case is listed as `misses:handover_ss_cold`.
+At 1.5 V peak the pump cannot hold VCTL with the active diodes running. The diodes draw 63 uA from VCTL at 2.0 V at ss_cold (the minimum-supply study, `ictl_ua`), of which the two switches' gates take about 25 uA by hand (0.46 pF each when on, swung to 2.0 V at 13.56 MHz), while the pump's swing is only the AC node's 1.4 V and its switches see a gate drive of VCTL less VDC, near the PMOS threshold at ss_cold. At ss_cold the unloaded VCTL of 2.71 V stays below the drivers-ready level, so the bridge stays passive and VDC holds, but rail_enable and the hand-over case are not reached. At tt the diodes take over at 1.2 us and VCTL sags to 2.17 V. VDC falls from 1.31 V to 1.21 V, which stays above the POR's falling threshold. At ff_hot VCTL sags to 2.18 V and VDC holds. rail_vctl, rail_enable and handover_hold are therefore stretch rows, listed under `unbuilt:control_rail` in the pending list, and the hand-over case is listed as `misses:handover_ss_cold`.
 
 These schematic versions were run at the three corners at 1.5 V peak (decks outside the repository, not kept). None reached 2.4 V with the diodes running.
 

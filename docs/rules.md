@@ -131,7 +131,7 @@ The bench `startup_high` applies 5 V peak to a zero state with VLOAD open. `boot
 
 ## Running the studies
 
-Each study runs through `docs/studies/run_study.sh`, which makes a folder for the run, copies in the corner file, includes the netlist, writes a `.spiceinit` for one ngspice thread, and replaces any value on the deck's first `.param` line. The corner files `corner_tt.inc`, `corner_ss_cold.inc` and `corner_ff_hot.inc` hold the kit's tt, ss and ff sections with the resistor and capacitor corners swapped in (high for ss_cold, low for ff_hot), as signoff does. For example:
+Each study runs through `docs/studies/run_study.sh`, which makes a folder for the run, copies in the corner file and the bridge bench's `turnoff.inc`, includes the netlist, writes a `.spiceinit` for one ngspice thread, and replaces any value on the deck's first `.param` line. The corner files `corner_tt.inc`, `corner_ss_cold.inc` and `corner_ff_hot.inc` hold the kit's tt, ss and ff sections with the resistor and capacitor corners swapped in (high for ss_cold, low for ff_hot), as signoff does. For example:
 
 ```
 signoff extract signoff/frontend.toml rectifier
