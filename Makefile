@@ -68,20 +68,25 @@ test: all
 	exit $$status
 
 # Bridge and heavy benches at tt with the rectifier's wire resistance, outside CI.
-# A missed row is reported and the other bench still runs.
+# Run every bench even after a failure, then fail if any of them failed.
 STUDY := $(BUILD)/study
+SIGNOFF ?= signoff
+WIRE_BENCHES := bridge heavy
 wire-study: all
 	mkdir -p $(STUDY)
 	sed -e 's|^include = |name = "frontend"\ninclude = |' \
 		-e '/^name = "rectifier"$$/a parasitics = "rc"' -e 's/^minutes = 10$$/minutes = 60/' \
 		signoff/frontend.toml > $(STUDY)/frontend_rc.toml
-	for bench in bridge heavy; do \
-		signoff sim $(STUDY)/frontend_rc.toml $$bench --corner tt || echo "wire-study: $$bench missed a row or failed, see above"; \
-	done
+	@failed=""; \
+	for bench in $(WIRE_BENCHES); do \
+		echo "== wire-study: $$bench at tt"; \
+		$(SIGNOFF) sim $(STUDY)/frontend_rc.toml $$bench --corner tt --out $(STUDY)/wire_$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "wire-study: these benches failed or missed a row:$$failed" >&2; exit 1; fi
 
 # Hand analysis against the bridge bench over load and input peak, outside CI
 characterise: all
-	$(PYTHON) benches/characterise.py --table docs/characterisation.md
+	$(PYTHON) benches/characterise.py --table doc/characterisation.md
 
 # Junction injection of the switches on the extracted rectifier, outside CI.
 # The bench circuit holds the control rail too, so its netlist goes in the same file.
@@ -90,7 +95,7 @@ injection-study: all
 	signoff extract signoff/frontend.toml control
 	mkdir -p $(STUDY)
 	cat $(BUILD)/extracted/rectifier.spice $(BUILD)/extracted/control.spice > $(STUDY)/injection_cells.spice
-	$(PYTHON) benches/injection.py --netlist $(STUDY)/injection_cells.spice --table docs/injection.md
+	$(PYTHON) benches/injection.py --netlist $(STUDY)/injection_cells.spice --table doc/injection.md
 
 clean:
 	rm -rf $(BUILD)

@@ -7,9 +7,9 @@
 Bpsrc psrc 0 V=-(v(nsrc)-v(ac2))*i(vsrc)
 Bpload pload 0 V=v(vdc)*v(vdc)/{rload}
 
-* Run 60 cycles from a zero state
-.param freq=13.56e6 ncyc=60 twin={20/freq} tstop={ncyc/freq}
-.tran 0.1n {tstop} 0 0.1n uic
+* Run from a zero state
+.param freq=13.56e6 twin={20/freq} tstop={ncyc/freq} tmax=0.5n
+.tran {tmax} {tstop} 0 {tmax} uic
 
 * Keep the nets for the measures and the post script
 .save v(vdc) v(psrc) v(pload) v(nsrc) v(ac2) i(vsrc) @rload[i]

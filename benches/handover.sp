@@ -1,8 +1,8 @@
 Hand-over bench: the doubler point in bridge mode, comparators enabled by the drivers-ready level
-.param peak=1.5 rload=10k ten=0 freq=13.56e6 tstop=8u
+.param peak=1.5 rload=10k ten=0 freq=13.56e6 ncyc=95 tstop={ncyc/freq} tmax=0.5n
 .include bridge_circuit.inc
 
-.tran 0.1n {tstop} 0 0.1n uic
+.tran {tmax} {tstop} 0 {tmax} uic
 .save v(vctl) v(rdy) v(vdc)
 
 .control

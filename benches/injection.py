@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from pce_from_load import LEAST_POINTS_PER_CYCLE, RawError, integral, read_raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-STUDIES = ROOT / "docs" / "studies"
+STUDIES = ROOT / "doc" / "studies"
 NETLIST = ROOT / "build" / "extracted" / "rectifier.spice"
 OUT = ROOT / "build" / "study" / "injection"
 
@@ -205,7 +205,7 @@ def bridge_deck(corner, rload, fingers):
 
 
 def set_up(folder, corner, netlist, text):
-    """Write a run folder as docs/studies/run_study.sh does."""
+    """Write a run folder as doc/studies/run_study.sh does."""
     source = STUDIES / f"corner_{corner}.inc"
     if not source.is_file():
         raise StudyError(f"no corner file {source}")

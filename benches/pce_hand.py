@@ -13,7 +13,7 @@ from pewter.analysis.pce import Devices, Gate, Operating, predict  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
-# Figures that the bench's operating point and measures print
+# Figures that the operating point and the bench's measures print
 NEEDED = ("hand_ron_n_ohm", "hand_ron_p_ohm", "hand_cgg_n_on_pf", "hand_cgg_n_off_pf", "hand_cgg_p_on_pf",
           "hand_cgg_p_off_pf", "hand_vth_n_v", "hand_vth_p_v", "hand_quiescent_ua", "hand_sink_ua", "hand_peak_v", "hand_load_ohm",
           "hand_freq_hz", "hand_source_ohm", "pce_pct")
@@ -23,27 +23,29 @@ class LogError(Exception):
     """The bench's log cannot give the figures that the model needs."""
 
 
-def read_figures(path):
-    """Each needed figure of the log, exactly once and finite."""
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise LogError(f"cannot read the log {path}: {error.strerror}") from None
+def read_figures(*paths):
+    """Each needed figure of the logs together, exactly once and finite."""
     found = {}
-    for name, value in FIGURE.findall(text):
-        if name in NEEDED:
-            found.setdefault(name, []).append(value)
+    for path in paths:
+        try:
+            text = Path(path).read_text(errors="replace")
+        except OSError as error:
+            raise LogError(f"cannot read the log {path}: {error.strerror}") from None
+        for name, value in FIGURE.findall(text):
+            if name in NEEDED:
+                found.setdefault(name, []).append(value)
+    where = " and ".join(str(path) for path in paths)
     figures = {}
     for name in NEEDED:
         values = found.get(name, [])
         if len(values) != 1:
-            raise LogError(f"{path}: {len(values)} values of {name}, where one is needed")
+            raise LogError(f"{where}: {len(values)} values of {name}, where one is needed")
         try:
             figures[name] = float(values[0])
         except ValueError:
-            raise LogError(f"{path}: {name} = {values[0]!r} is not a number") from None
+            raise LogError(f"{where}: {name} = {values[0]!r} is not a number") from None
         if not math.isfinite(figures[name]):
-            raise LogError(f"{path}: {name} is not finite")
+            raise LogError(f"{where}: {name} is not finite")
     return figures
 
 
@@ -72,9 +74,10 @@ def model_inputs(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the bridge bench's PCE with the hand analysis.")
     parser.add_argument("--log", required=True, help="the bench's ngspice log")
+    parser.add_argument("--op", required=True, help="the log of the operating point (benches/hand_op.py)")
     args = parser.parse_args(argv)
     try:
-        figures = read_figures(args.log)
+        figures = read_figures(args.log, args.op)
         operating, devices = model_inputs(figures)
         prediction = predict(operating, devices)
     except (LogError, ValueError, ArithmeticError) as error:

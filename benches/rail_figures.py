@@ -15,7 +15,7 @@ NEVER_US = 1000.0
 # RDY must also pass this level, because below it no enable device is on at ss_cold (NMOS threshold
 # 0.91 V), and both nets start at zero
 ENABLE_FLOOR_V = 1.0
-NAMES = ("vctl_v", "vctl_min_v", "vctl_peak_v", "enable_us", "vdc_before_v", "vdc_after_v")
+NAMES = ("vctl_v", "vctl_min_v", "vctl_peak_v", "vctl_drift_pct", "enable_us", "vdc_before_v", "vdc_after_v")
 
 
 def lowest(time, values, start, stop):
@@ -67,9 +67,12 @@ def figures(vectors, freq=FREQ, cycles=CYCLES):
     period = 1 / freq
     start, stop = window(time, freq, cycles)
 
-    # Rail over the window and the run
+    # Rail over the window and the run, and its change from the window before
+    mean = integral(time, vctl, start, stop) / (stop - start)
+    before = integral(time, vctl, 2 * start - stop, start) / (stop - start)
     result = {
-        "vctl_v": integral(time, vctl, start, stop) / (stop - start),
+        "vctl_v": mean,
+        "vctl_drift_pct": 100 * abs(mean - before) / mean,
         "vctl_min_v": lowest(time, vctl, start, stop),
         "vctl_peak_v": float(vctl.max()),
     }

@@ -55,7 +55,7 @@ TAP_WIDTH = RING_TAP_MIN
 DIFFTAP_SPACE = 270
 HV_NWELL_SPACE = 2000
 
-# Collector rings of the bridge rows (docs/bridge.md). Magic grows the
+# Collector rings of the bridge rows (doc/bridge.md). Magic grows the
 # thick-oxide marker 0.185 um around every 5 V tap and over every n-well that
 # holds one, so a ring clears its neighbours by 0.9 um to keep the markers
 # 0.7 um apart (hvi.2a) instead of merging them into notches.
@@ -131,7 +131,7 @@ MIN_WIDTH_NM = {"met1": 140, "met2": 140, "met3": 300, "met4": 300, "met5": 1600
 SHEET_OHM = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.0285}
 
 # RMS current of each power net between the switches and the storage, in mA.
-# Worst case of the passive bridge at 5 V peak into 0.3 kOhm (docs/bridge.md).
+# Worst case of the passive bridge at 5 V peak into 0.3 kOhm (doc/bridge.md).
 POWER_NET_CURRENT = 30
 SWITCH_CURRENT = 25
 

@@ -1,9 +1,11 @@
 # Running the project's scripts from unit cases
 
 import importlib.util
+import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 FIGURE = re.compile(r"(?m)^\s*[A-Za-z_]\w*\s*=\s*[-+]?[\d.]")
 
@@ -30,3 +32,47 @@ def load_module(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+STAND_IN_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|from|at)", re.M)
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|=\s*failed\s*$",
+                           re.I | re.M)
+
+
+def deck_with_includes(path, seen=()):
+    """The lines of a deck with its project includes read in."""
+    lines = []
+    for line in Path(path).read_text().split("\n"):
+        match = re.match(r"""(?i)\s*\.inc\w*\s+['"]?([^'"\s]+)""", line)
+        if match:
+            other = (Path(path).parent / match[1]).resolve()
+            if not other.is_file() or other in seen:
+                raise RuntimeError(f"{path} includes {match[1]}, which is missing or includes itself")
+            lines += deck_with_includes(other, (*seen, Path(path).resolve()))
+        else:
+            lines.append(line)
+    return lines
+
+
+def run_stand_in(deck, cells, folder, timeout=300):
+    """Run a bench deck on stand-in cells with bare ngspice, and return its log and figures.
+
+    The stand-ins hold no kit device, so no models are loaded.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stand_in.spice").write_text(cells)
+    title, *body = deck_with_includes(deck)
+    path = folder / Path(deck).name
+    path.write_text("\n".join([title, f'.include "{folder / "stand_in.spice"}"', *body]) + "\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=timeout, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    print(f"  ngspice on {path.name} with stand-ins -> exit {done.returncode}", flush=True)
+    if done.returncode != 0 or NGSPICE_ERROR.search(log):
+        raise RuntimeError(f"ngspice failed on {path} (exit {done.returncode}): {log[-600:]}")
+    figures = {}
+    for name, value in STAND_IN_FIGURE.findall(log):
+        figures.setdefault(name.lower(), []).append(float(value))
+    return log, figures

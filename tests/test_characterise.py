@@ -1,6 +1,5 @@
-# Sweep driver of the hand analysis and the standalone runner's parameters
+# Sweep driver of the hand analysis
 
-import sys
 from pathlib import Path
 
 import pytest
@@ -8,32 +7,49 @@ import pytest
 import helpers
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-import standalone  # noqa: E402
 
 characterise = helpers.load_module(ROOT / "benches" / "characterise.py")
 
+RUN_LOG = """\
+vdc_mean            =  3.414374e+00 from=  2.949853e-06 to=  4.424779e-06
+pce_pct             =  7.95345e+01
+vce_pct             =  8.53593e+01
+hand_peak_v         =  4.000000e+00
+hand_load_ohm       =  1.000000e+03
+"""
+POST_LOG = "model_pce_pct = 84.1710\nmodel_vdc_v = 3.4766\nmodel_error_pct = 4.6165\n"
 
-def test_params_replace_the_first_param_line(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* empty\n")
-    text = standalone.runnable(ROOT / "benches" / "bridge.sp", netlist, params={"peak": 3, "rload": 300})
-    line = next(line for line in text.split("\n") if line.startswith(".param peak"))
-    print(line)
-    assert line == ".param peak=3 rload=300 ten=1u"
+
+def folder_with(tmp_path, run_log=RUN_LOG, post_log=POST_LOG):
+    folder = tmp_path / "tt_peak_4_rload_1000"
+    folder.mkdir()
+    for name, text in (("run.log", run_log), ("post.log", post_log)):
+        if text is not None:
+            (folder / name).write_text(text)
+    return folder
 
 
-def test_unknown_param_is_refused(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* empty\n")
-    with pytest.raises(RuntimeError, match="no peek"):
-        standalone.runnable(ROOT / "benches" / "bridge.sp", netlist, params={"peek": 3})
+def test_point_reads_both_logs(tmp_path):
+    row = characterise.point(folder_with(tmp_path))
+    print(row)
+    assert row == {"peak": 4, "load": 1000, "pce": 79.5345, "vce": 85.3593, "vdc": 3.414374, "model_pce": 84.171,
+                   "model_vdc": 3.4766}
+
+
+@pytest.mark.parametrize("run_log, post_log, words", [
+    (RUN_LOG.replace("pce_pct", "pce_pcx"), POST_LOG, "0 values of pce_pct"),
+    (RUN_LOG + "pce_pct = 80\n", POST_LOG, "2 values of pce_pct"),
+    (RUN_LOG, None, "cannot read"),
+    (RUN_LOG, POST_LOG.replace("model_pce_pct = 84.1710", "model_pce_pct = failed"), "0 values of model_pce_pct"),
+])
+def test_missing_or_garbled_logs_fail(tmp_path, run_log, post_log, words):
+    with pytest.raises(characterise.CharacteriseError, match=words):
+        characterise.point(folder_with(tmp_path, run_log, post_log))
 
 
 @pytest.mark.parametrize("model", [85.0, 75.0])
 def test_table_gives_the_distance_either_way(model):
-    row = {"peak": 4, "load": 1000, "pce": 80.0, "vce": 85.0, "vdc": 3.4, "model_pce": model, "model_vdc": 3.5,
-           "seconds": 1.0}
+    row = {"peak": 4, "load": 1000, "pce": 80.0, "vce": 85.0, "vdc": 3.4, "model_pce": model, "model_vdc": 3.5}
     text = characterise.table([row], "make characterise")
     line = text.strip().split("\n")[-1]
     print(line)

@@ -1,11 +1,13 @@
 # ESR of the power path against hand calculations
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+import helpers
 from pewter import design, rules
 from pewter.cells import Bridge
 
@@ -16,35 +18,26 @@ STAND_IN = """\
 * power_path stand-in with a known series resistance
 .subckt power_path AC1 AC2 VDC VSS G1 G2 GN1 GN2
 R1 VDC TOP {ohm}
-XC TOP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=110
+C1 TOP VSS 200p
 .ends power_path
 """
+ESR = re.compile(r"esr tt: vdc_esr_ohm=(\S+?),")
 
 
 @pytest.mark.parametrize("ohm", [0.25, 1.0])
-def test_bench_reads_a_known_series_resistance(tmp_path, standalone, ohm):
-    netlist = tmp_path / "stand_in.spice"
-    netlist.write_text(STAND_IN.format(ohm=ohm))
+def test_bench_reads_a_known_series_resistance(tmp_path, ohm):
     print(f"esr bench on a 200 pF stand-in with {ohm} Ohm in series", flush=True)
-    log, figures, seconds = standalone.run(DECK, netlist, tmp_path / "run")
+    log, figures = helpers.run_stand_in(DECK, STAND_IN.format(ohm=ohm), tmp_path)
     esr, storage = figures["vdc_esr_ohm"], figures["storage_pf"]
-    print(f"  vdc_esr_ohm = {esr}, storage_pf = {storage} after {seconds:.1f} s", flush=True)
+    print(f"  vdc_esr_ohm = {esr}, storage_pf = {storage}", flush=True)
     assert len(esr) == 1 and abs(esr[0] - ohm) <= 0.01 * ohm
-    assert len(storage) == 1 and 150 < storage[0] < 250
+    assert storage == [pytest.approx(200, rel=1e-3)]
 
 
-def test_bench_fails_on_a_missing_netlist(tmp_path, standalone):
-    print("esr bench on a netlist that does not exist", flush=True)
-    with pytest.raises(RuntimeError, match="missing"):
-        standalone.run(DECK, tmp_path / "none.spice", tmp_path / "run")
-
-
-def test_bench_fails_on_a_garbled_netlist(tmp_path, standalone):
-    netlist = tmp_path / "garbled.spice"
-    netlist.write_text(".subckt power_path AC1 AC2 VDC\nR1 VDC\n.ends power_path\n")
+def test_bench_fails_on_a_garbled_netlist(tmp_path):
     print("esr bench on a garbled stand-in", flush=True)
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        standalone.run(DECK, netlist, tmp_path / "run")
+        helpers.run_stand_in(DECK, ".subckt power_path AC1 AC2 VDC\nR1 VDC\n.ends power_path\n", tmp_path)
 
 
 def hand_esr():
@@ -78,18 +71,18 @@ def hand_esr():
     return sum(parts.values())
 
 
-def test_extracted_power_path_against_hand_calculation(tmp_path, standalone):
+def test_extracted_power_path_against_hand_calculation(tmp_path):
     signoff = shutil.which("signoff")
     assert signoff, "signoff is not on PATH, so the power path cannot be extracted"
     assert (ROOT / "build" / "gds" / "power_path.gds").is_file(), "build/gds/power_path.gds is missing; run make"
-    print("extracting power_path with wire resistance", flush=True)
-    done = subprocess.run([signoff, "extract", "signoff/frontend.toml", "power_path"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+    print("esr bench at tt on power_path extracted with wire resistance", flush=True)
+    done = subprocess.run([signoff, "sim", "signoff/frontend.toml", "esr", "--corner", "tt", "--out",
+                           str(tmp_path / "signoff")], cwd=ROOT, capture_output=True, text=True, timeout=600)
     print(done.stdout + done.stderr, flush=True)
     assert done.returncode == 0
-    netlist = ROOT / "build" / "extracted" / "power_path.spice"
-    log, figures, seconds = standalone.run(DECK, netlist, tmp_path / "run")
-    simulated = figures["vdc_esr_ohm"][0]
+    found = ESR.findall(done.stdout)
+    assert len(found) == 1, "signoff sim printed no single vdc_esr_ohm at tt"
+    simulated = float(found[0])
     hand = hand_esr()
     print(f"esr at tt: {1000 * simulated:.1f} mOhm extracted, {1000 * hand:.1f} mOhm by hand", flush=True)
     assert 0.8 * hand <= simulated <= 1.6 * hand

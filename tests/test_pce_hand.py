@@ -121,25 +121,34 @@ def test_path_without_resistance_is_refused():
 
 # Post script
 
-def log_text(**changes):
-    """A log holding the figures that the bridge bench printed at ff_hot, with changes."""
-    figures = json.loads((CASES / "pce_hand_log.json").read_text())
+# Figures that the transient prints; the operating point prints the others
+TRANSIENT = ("hand_peak_v", "hand_load_ohm", "hand_freq_hz", "hand_source_ohm", "pce_pct")
+
+
+def log_texts(case="pce_hand_log.json", **changes):
+    """The transient's and the operating point's logs of a recorded bridge run, with changes."""
+    figures = json.loads((CASES / case).read_text())
     figures.update(changes)
-    return "\n".join(f"{name} = {value}" for name, value in figures.items() if value is not None) + "\n"
+    lines = {True: [], False: []}
+    for name, value in figures.items():
+        if value is not None and name.startswith(("hand_", "pce_pct")):
+            lines[name in TRANSIENT].append(f"{name} = {value}")
+    return "\n".join(lines[True]) + "\n", "\n".join(lines[False]) + "\n"
 
 
-def cli(tmp_path, text):
-    path = tmp_path / "run.log"
-    if text is not None:
-        path.write_text(text)
-    done = subprocess.run([sys.executable, str(SCRIPT), "--log", str(path)], capture_output=True, text=True,
-                          timeout=120)
+def cli(tmp_path, texts):
+    paths = tmp_path / "run.log", tmp_path / "op.log"
+    for path, text in zip(paths, texts):
+        if text is not None:
+            path.write_text(text)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--log", str(paths[0]), "--op", str(paths[1])],
+                          capture_output=True, text=True, timeout=120)
     print(f"  pce_hand.py -> exit {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
     return done
 
 
 def test_recorded_log_gives_the_error(tmp_path):
-    done = cli(tmp_path, log_text())
+    done = cli(tmp_path, log_texts())
     assert done.returncode == 0
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     simulated = json.loads((CASES / "pce_hand_log.json").read_text())["pce_pct"]
@@ -155,25 +164,43 @@ def test_recorded_log_gives_the_error(tmp_path):
     ({"hand_vth_p_v": None}, "0 values of hand_vth_p_v"),
 ])
 def test_missing_or_garbled_figures_fail(tmp_path, changes, words):
-    done = cli(tmp_path, log_text(**changes))
+    done = cli(tmp_path, log_texts(**changes))
     assert done.returncode != 0 and words in done.stderr
     assert "model_error_pct" not in done.stdout
 
 
-def test_missing_log_fails(tmp_path):
-    done = cli(tmp_path, None)
+@pytest.mark.parametrize("missing", [0, 1])
+def test_missing_log_fails(tmp_path, missing):
+    texts = list(log_texts())
+    texts[missing] = None
+    done = cli(tmp_path, texts)
     assert done.returncode != 0 and "cannot read" in done.stderr
 
 
-def test_repeated_figure_fails(tmp_path):
-    done = cli(tmp_path, log_text() + "pce_pct = 80\n")
+@pytest.mark.parametrize("repeated", [0, 1])
+def test_repeated_figure_fails(tmp_path, repeated):
+    print("pce_pct printed a second time in " + ("the transient's log", "the operating point's log")[repeated])
+    texts = list(log_texts())
+    texts[repeated] += "pce_pct = 80\n"
+    done = cli(tmp_path, texts)
     assert done.returncode != 0 and "2 values of pce_pct" in done.stderr
 
 
 def test_bench_devices_match_the_layout_library():
     from pewter import design
-    text = (ROOT / "benches" / "hand.inc").read_text()
+    text = (ROOT / "benches" / "hand_op.sp").read_text()
     for kind, switch in design.bridge_switches().items():
         line = next(line for line in text.split("\n") if line.startswith(f"Xh{kind} "))
         print(line)
         assert f"w={switch.w:g} l={switch.l:g} nf={switch.fingers}" in line
+
+
+@pytest.mark.miss("pce_hand_model_wire")
+def test_wire_resistance_run_within_the_band(tmp_path):
+    # The recorded run holds the rectifier extracted with wire resistance, whose
+    # switches' wiring the model's path leaves out
+    done = cli(tmp_path, log_texts("pce_hand_wire_log.json"))
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    print(f"model_error_pct {figures['model_error_pct']} points against the 5-point band")
+    assert float(figures["model_error_pct"]) <= 5

@@ -184,6 +184,21 @@ def test_mean_vctl_known_by_hand(tmp_path, binary):
     assert figures["vctl_v"] == pytest.approx(hand_mean, rel=1e-6)
     assert figures["vctl_min_v"] == pytest.approx(hand_lowest, rel=1e-6)
     assert figures["vctl_peak_v"] == pytest.approx(3.9, rel=1e-6)
+    # The window before holds 1 V but for its last step, where VCTL ramps from 1 V to 3.3 V
+    before = 1.0 + 1.15 * STEP / WINDOW
+    assert figures["vctl_drift_pct"] == pytest.approx(100 * (3.4 - before) / 3.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("slope", [1e4, -1e4])
+def test_drift_of_a_ramp_either_way(slope):
+    # A ramp moves the mean by slope times one window, against its mean over the last window
+    time = grid()
+    stop = time[-1]
+    vctl = 3.0 + slope * (time - stop)
+    result, _ = rail_figures.figures(vectors(time, vctl))
+    hand = 100 * abs(slope) * WINDOW / (3.0 - slope * WINDOW / 2)
+    print(f"slope {slope:g} V/s: vctl_drift_pct {result['vctl_drift_pct']:.6f}, by hand {hand:.6f}", flush=True)
+    assert result["vctl_drift_pct"] == pytest.approx(hand, rel=1e-6)
 
 
 def test_missing_file(tmp_path):

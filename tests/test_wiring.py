@@ -2,13 +2,17 @@
 
 import json
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from pewter.analysis import wiring
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 RECORD = json.loads((CASES / "switch_wiring.json").read_text())
 SWITCHES = RECORD["switches"]
 
@@ -28,12 +32,30 @@ def test_typical_corner_is_the_extraction():
         assert math.isclose(factor, 1.0, abs_tol=1e-12)
 
 
+@pytest.fixture(scope="module")
+def drawn_wiring(tmp_path_factory):
+    """Wiring of each switch as drawn now: the extracted cell's on-resistance less the bare device's, at tt."""
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on PATH, so the switches cannot be extracted"
+    out = tmp_path_factory.mktemp("switch")
+    print("switch bench at tt on the switches extracted with wire resistance", flush=True)
+    done = subprocess.run([signoff, "sim", "signoff/primitives.toml", "switch", "--corner", "tt", "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(done.stdout + done.stderr, flush=True)
+    assert done.returncode == 0
+    log = (out / "spec" / "switch" / "tt" / "run.log").read_text()
+    values = {name: [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)]
+              for name in ("rcell_n_ohm", "rbare_n_ohm", "rcell_p_ohm", "rbare_p_ohm")}
+    assert all(len(found) == 1 for found in values.values()), f"the switch bench's log lacks a figure: {values}"
+    return {"switch_n_w200_l0p5_f20_i25_s": values["rcell_n_ohm"][0] - values["rbare_n_ohm"][0],
+            "switch_p_w400_l0p5_f40_i25_d": values["rcell_p_ohm"][0] - values["rbare_p_ohm"][0]}
+
+
 @pytest.mark.parametrize("name", SWITCHES)
-def test_parts_add_up_to_the_extracted_wiring(name):
-    record = SWITCHES[name]
-    total = wiring.wiring_ohm(record["parts_ohm"], "tt")
-    print(f"{name}: parts {total:.3f} Ohm, extracted {record['extracted_ohm']} Ohm")
-    assert abs(total - record["extracted_ohm"]) <= 0.05 * record["extracted_ohm"]
+def test_parts_add_up_to_the_drawn_wiring(name, drawn_wiring):
+    total = wiring.wiring_ohm(SWITCHES[name]["parts_ohm"], "tt")
+    print(f"{name}: parts {total:.3f} Ohm, drawn {drawn_wiring[name]:.3f} Ohm")
+    assert abs(total - drawn_wiring[name]) <= 0.05 * drawn_wiring[name]
 
 
 CASES_OF_SHARE = [(name, corner) for name in SWITCHES for corner in ("tt", "ss_cold", "ff_hot")]

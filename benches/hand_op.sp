@@ -1,4 +1,4 @@
-* Device figures at the corner for the hand analysis (benches/pce_hand.py)
+Hand-analysis operating point: device figures of the bridge at the corner
 
 * Bare switches of the drawn sizes, on with 50 mV across and off
 Vhn hn 0 0.05
@@ -29,19 +29,10 @@ Xq q1 q2 qv qc 0 qe qg1 qg2 drivers
 Vqr qr 0 {vdd}
 Xqr 0 0 qr qrc 0 qe qrr control
 
-* Bench conditions for the model
-.meas tran hand_peak_v param='peak'
-.meas tran hand_load_ohm param='rload'
-.meas tran hand_freq_hz param='freq'
-.meas tran hand_source_ohm param='rsrc'
-
 .save i(vhn) i(vhp) i(vqv) i(vqc) i(vqr) i(vq1) v(htn_s) v(hth) v(htp_g)
 .save @m.xhn.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xhno.msky130_fd_pr__nfet_g5v0d10v5[cgg]
 .save @m.xhp.msky130_fd_pr__pfet_g5v0d10v5[cgg] @m.xhpo.msky130_fd_pr__pfet_g5v0d10v5[cgg]
 
-* Operating point before the transient, so that no figure comes from the run
-* itself. Everything here is then switched off, because the bare NMOS fully on
-* with 50 mV across slows the transient about tenfold.
 .control
 set num_threads=1
 op
@@ -55,13 +46,9 @@ let hand_vth_n_v = v(htn_s)
 let hand_vth_p_v = v(hth) - v(htp_g)
 let hand_quiescent_ua = -1e6 * (i(vqv) + i(vqc) + i(vqr))
 let hand_sink_ua = -1e6 * i(vq1)
+let hand_rail_ua = -1e6 * i(vqr)
 print hand_ron_n_ohm hand_ron_p_ohm hand_cgg_n_on_pf hand_cgg_n_off_pf hand_cgg_p_on_pf hand_cgg_p_off_pf
-print hand_vth_n_v hand_vth_p_v hand_quiescent_ua hand_sink_ua
-alter vhn dc=0
-alter vhng dc=0
-alter vqv dc=0
-alter vqc dc=0
-alter vqr dc=0
-alter vqe dc=0
-alter vq1 dc=0
+print hand_vth_n_v hand_vth_p_v hand_quiescent_ua hand_sink_ua hand_rail_ua
+quit
 .endc
+.end

@@ -1,0 +1,182 @@
+Design review findings
+======================
+
+This table holds every finding of the four reviews of the plan: R1 to R9 of
+the first, S1 to S5 of the second, T1 to T5 of the third and U1 to U5 of the
+fourth (Design review of the front-end plan). The first two reviews gave no
+severity, so those rows say "not rated". A finding is closed only when the
+test or run in its last column passes. The figures come from the sign-off run
+of the issue 15 landing in the run table (Sign-off runs and their cost, Whole
+runs), unless a row names another run. ``signoff/pending`` lists every row
+that is not met yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 30 35
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - R1
+     - The POR's hysteresis resistor in the lower leg puts the falling
+       threshold above the rising one, so PGOOD chatters at 1.5 V peak.
+     - not rated
+     - Resistor in the upper leg, bypassed while PGOOD is high. Not built.
+     - POR bench at every corner, rows por_single_release and
+       por_hysteresis, fault por_hysteresis_threshold. Open, listed.
+   * - R2
+     - With 200 pF split evenly, C_top is 100 pF and the bridge's ripple
+       doubles.
+     - not rated
+     - C_top alone is 110 units of 30 um (200.5 pF nominal). C_bottom, the
+       VMID switch and the filtered mode input are not built.
+     - Bridge and heavy benches on the extracted rectifier: PCE 79.55,
+       79.47 and 78.96 % at 1 kOhm. Row vdc_esr: 0.064 Ohm. heavy_mode waits
+       for the mode logic.
+   * - R3
+     - At ss_cold the control circuits have no headroom on VDC.
+     - not rated
+     - Auxiliary charge pump on VCTL, built. It holds too little with the
+       active diodes running.
+     - Rail bench, row rail_vctl: lowest VCTL 2.172 V at tt and 2.175 V at
+       ff_hot against 2.4 V. Hand-over bench at ss_cold, row
+       handover_hold: never enabled. Both missed and listed.
+   * - R4
+     - The hand-over at PGOOD collapses VDC before the first strobe.
+     - not rated
+     - Fixed start-up sequence after PGOOD. Drivers-ready level built, the
+       rest not.
+     - Doubler bench at ss_cold, row doubler_single_release. Open, listed.
+   * - R5
+     - The strobed doubler exit lets VDC pass 5.5 V.
+     - not rated
+     - Continuous overvoltage detector at 4.4 V, two strobes to enter the
+       doubler. Not built.
+     - Step and start-up benches, rows step_peak, step_mode and
+       startup_peak. Open, listed.
+   * - R6
+     - In doubler mode N1 conducts backwards and the AC2-to-VMID switch has
+       no gate drive.
+     - not rated
+     - N1 on its own comparator, N2's gate at VSS, bootstrapped AC2-to-VMID
+       gate. Not built.
+     - Doubler bench with PCE and the reverse charge through N1. Open.
+   * - R7
+     - The load switch's turn-on cannot be seen on an open VLOAD.
+     - not rated
+     - LOAD_GATE labelled with a pull-up. The measure became S3's. Not
+       built.
+     - Row load_after_por and a unit case with an early edge. Open, listed.
+   * - R8
+     - Own checks read sign-off output that does not exist yet.
+     - not rated
+     - The bridge bench's post scripts print model_error_pct in every run,
+       and pytest holds unit cases only.
+     - Row pce_hand_model: 4.62, 4.91 and 4.83 points. The model rows wait
+       for the model.
+   * - R9
+     - The front-end sign-off cannot fit its time budget.
+     - not rated
+     - Measured rates, 0.5 ns where the figures agree, shorter benches.
+     - Run table, Projection of the plan on 2 cores, and the CI time of
+       this landing.
+   * - S1
+     - An input step in doubler mode drives VDC past 5.5 V.
+     - not rated
+     - Overvoltage path within 3 ns, or a 60 mA clamp. Not built.
+     - Study ``doubler_step.sp`` (behavioural, tt): 6.84 V with 20 ns.
+       Rows step_peak_phase, step_high_peak, ovd_delay. Open, listed.
+   * - S2
+     - A short field gap browns out the load while PGOOD stays high.
+     - not rated
+     - PGOOD falls within 30 ns and stays low one cycle. Not built.
+     - Brownout bench, gaps of 0.3 to 5 us, five rows. Open, listed.
+   * - S3
+     - The halfway-fall convention misses a load switch that conducts from
+       the start.
+     - not rated
+     - Turn-on where VDC minus LOAD_GATE first exceeds 0.5 V. Not built.
+     - Rows load_off_at_start and load_after_por_loaded. Open, listed.
+   * - S4
+     - The POR's band lies above the passive bridge's VDC at 1.5 V peak.
+     - not rated
+     - Nominal rising threshold 1.0 V, falling 0.9 V.
+     - Row passive_por_margin: 190, 272 and 111 mV, met. The doubler case at
+       the band's upper edge waits for the doubler.
+   * - S5
+     - No row reads VCTL or the bootstrapped gate.
+     - not rated
+     - Rows for both at 5.5 V or less.
+     - Row rail_clamp: highest VCTL at 5 V peak 4.59, 4.54 and 4.62 V (0.1 ns
+       run of the run table), met. The other rows wait for their benches.
+   * - T1
+     - The VDC detector trips 0.36 to 0.58 V below the drivers-ready level,
+       so the bridge stays passive from 3 to 3.5 V peak at ss_cold.
+     - high
+     - Both levels from one detector, trip at least 0.1 V above ready. Not
+       built yet (issue Active diodes over the whole input range).
+     - Benches levels and midrange. Open.
+   * - T2
+     - The comparator's output stops at the AC node, so the drivers fail
+       when VCTL is far above VDC.
+     - high
+     - Fold the output onto a load from VCTL. Not built yet (same issue).
+     - Bench midrange and the minimum-supply study. Open.
+   * - T3
+     - RDY chatters at 1.5 V peak and tt.
+     - medium
+     - Latch RDY until EN falls. Not built yet (same issue).
+     - Rail bench, row rail_settled: VCTL moves 0.40 % between the last two
+       windows at tt (0.1 ns run). Missed, listed. rdy_rises is not built.
+   * - T4
+     - The stopped pump's devices see 5.9 V, and the regulation trip lies
+       at 5.31 V at ss_cold.
+     - high
+     - Tie each top plate to its AC node while stopped, trip at most 5.0 V.
+       Not built yet (issue Control rail at 1.5 V peak).
+     - Rail bench pump_stress_v, levels bench. Open.
+   * - T5
+     - In doubler mode the passive drive shorts C_top into VMID.
+     - high
+     - MODE disables the passive drive and holds G2 at VCTL. Not built yet
+       (issue Doubler drive).
+     - Doubler bench. Open.
+   * - U1
+     - The VMID switch is open at cold start, and closing it drops VDC to a
+       fifth.
+     - high
+     - The switch's gate comes up with VDC or the coil. Not built yet
+       (issue Split storage).
+     - Bridge and passive benches print VMID, under 50 mV. Open.
+   * - U2
+     - Below about 0.9 kOhm the doubler gives less than the bridge, and the
+       mode rule cycles through brown-out.
+     - high
+     - A brown-out in doubler mode inhibits the doubler until power-on. Not
+       built.
+     - The mode logic's bench at 2.2 V peak into 0.3 kOhm. Open.
+   * - U3
+     - Below the VDC trip VCTL sits 2.0 to 2.2 V above VDC.
+     - high
+     - Drivers that work for VCTL up to 5.0 V. Not built yet (issue Active
+       diodes over the whole input range).
+     - Bench midrange at 3 V peak. Open.
+   * - U4
+     - The time budget leaves out the second and third reviews' benches.
+     - high
+     - Every bench of the plan projected with its run count, and the cuts
+       chosen.
+     - Run table, Projection of the plan on 2 cores. The projection is
+       over 40 minutes, and the table names the benches that are over.
+   * - U5
+     - An operating-point bench of its own leaves pce_hand_model without a
+       figure.
+     - medium
+     - The operating point runs as a post script of the bridge bench, in the
+       transient's folder, on the drivers' and rail's schematics. A command
+       bench, as the review proposed, receives one cell's netlist, and the
+       transient needs the rectifier and the rail.
+     - Row pce_hand_model in every sign-off run, ``tests/test_hand_op.py``.
+       Met.

@@ -26,11 +26,11 @@ signoff run signoff/frontend.toml
 
 The second sign-off run is made even when the first one fails, and `make test` fails if pytest or either run fails. A pytest run that collects no tests counts as a failure. The two sign-off runs take several minutes together.
 
-`make wire-study` runs the bridge and heavy benches at tt on the rectifier extracted with wire resistance. It takes about 10 minutes, is not part of `make test`, and its figures go into the run table (`docs/runs.md`).
+`make wire-study` runs the bridge and heavy benches at tt on the rectifier extracted with wire resistance, one after the other, with `signoff sim`. Each bench takes about 15 minutes on one core. The target is not part of `make test`. It runs both benches even when the first fails, and it then exits with an error if either bench failed or missed a row. Its figures go into the run table ([doc/runs.md](doc/runs.md)).
 
-`make characterise` runs the bridge bench at tt for loads of 0.3 to 1.3 kOhm and input peaks of 3 to 5 V and writes `docs/characterisation.md`, which sets each simulated PCE beside the hand analysis's prediction. It takes about 5 minutes on three cores and is not part of `make test`.
+`make characterise` runs the bridge bench with `signoff sim` at tt for loads of 0.3 to 1.3 kOhm and input peaks of 3 to 5 V and writes [doc/characterisation.md](doc/characterisation.md), which sets each simulated PCE beside the hand analysis's prediction. It takes about 5 minutes on three cores and is not part of `make test`.
 
-`make injection-study` measures the forward current of each switch's drain-to-body junction at every corner, in steady state and at cold start, and writes `docs/injection.md`. It takes about 40 seconds on three cores and is not part of `make test`. `docs/bridge.md` explains the figures.
+`make injection-study` measures the forward current of each switch's drain-to-body junction at every corner, in steady state and at cold start, and writes [doc/injection.md](doc/injection.md). It takes about 40 seconds on three cores and is not part of `make test`. The bridge note ([doc/bridge.md](doc/bridge.md)) explains the figures.
 
 Each sign-off run prints its verdict on its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` exits with 0, but it means that some checks still fail and that every one of them is listed in `signoff/pending`. That file has one row for each item that is not met yet, with the reason, so read it to see what is still open.
 
@@ -58,14 +58,14 @@ The pytest case `tests/test_xschem.py` compares every exported schematic with th
 
 | Folder | Contents |
 |---|---|
-| `pewter/` | Layout primitives (power switch, MIM unit array), the bridge, storage, power path and rectifier cells, and the build command |
+| `pewter/` | Layout primitives (power switch, MIM unit array, guard ring), the bridge, storage, power path, drivers, control rail and rectifier cells, the hand analysis of PCE, the wiring at the corners, and the build command |
 | `xschem/` | Schematics and symbols of the front-end cells |
 | `benches/` | ngspice decks and post scripts that signoff runs |
 | `signoff/` | `frontend.toml`, `primitives.toml`, the locked limits and `pending` |
-| `tests/` | pytest cases and their own inputs in `tests/cases/` |
-| `docs/` | Design notes, the run table and the review tables |
+| `tests/` | pytest cases, their own inputs in `tests/cases/` and the fault patches in `tests/faults/` |
+| `doc/` | Design notes, the run table, the design review table and the study decks |
 | `build/` | Generated views, never committed |
 
-The hand analysis, the layout checks, the Verilog-A model and the datasheet are not built yet. `signoff/pending` lists them.
+The layout check of the guard rings, the doubler, the mode logic, the POR, the load switch, the top cell, the Verilog-A model and the datasheet are not built yet. `signoff/pending` lists them.
 
 CI runs `.ci/run`. It installs its packages with apt, checks that the tools above are on the `PATH`, calls `make test` with one Magic run for each core and prints `signoff/pending` at the end, whether the tests passed or not. It needs nothing in the home folder, so it also passes with an empty `HOME`.

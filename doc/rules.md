@@ -1,6 +1,6 @@
 # Rules for the blocks not yet built
 
-Only the bridge power stage, its storage capacitor, its active diodes and the control rail exist so far. The blocks that are still to be designed must meet the rules below, which came out of the second review of the plan. This note serves as the description of each block until the block has a design note of its own. Each rule carries its own rows, which stay on the pending list until the block and its bench exist. Every number names the study or hand calculation that produced it. The study decks are in `docs/studies/` (see [Running the studies](#running-the-studies)).
+Only the bridge power stage, its storage capacitor, its active diodes and the control rail exist so far. The blocks that are still to be designed must meet the rules below, which came out of the second review of the plan. This note serves as the description of each block until the block has a design note of its own. Each rule carries its own rows, which stay on the pending list until the block and its bench exist. Every number names the study or hand calculation that produced it. The study decks are in `doc/studies/` (see [Running the studies](#running-the-studies)).
 
 ## Overvoltage detector and step bench
 
@@ -131,12 +131,12 @@ The bench `startup_high` applies 5 V peak to a zero state with VLOAD open. `boot
 
 ## Running the studies
 
-Each study runs through `docs/studies/run_study.sh`, which makes a folder for the run, copies in the corner file and the bridge bench's `turnoff.inc`, includes the netlist, writes a `.spiceinit` for one ngspice thread, and replaces any value on the deck's first `.param` line. The corner files `corner_tt.inc`, `corner_ss_cold.inc` and `corner_ff_hot.inc` hold the kit's tt, ss and ff sections with the resistor and capacitor corners swapped in (high for ss_cold, low for ff_hot), as signoff does. For example:
+Each study runs through `doc/studies/run_study.sh`, which makes a folder for the run, copies in the corner file and the bridge bench's `turnoff.inc`, includes the netlist, writes a `.spiceinit` for one ngspice thread, and replaces any value on the deck's first `.param` line. The corner files `corner_tt.inc`, `corner_ss_cold.inc` and `corner_ff_hot.inc` hold the kit's tt, ss and ff sections with the resistor and capacitor corners swapped in (high for ss_cold, low for ff_hot), as signoff does. For example:
 
 ```
 signoff extract signoff/frontend.toml rectifier
-docs/studies/run_study.sh docs/studies/passive_unloaded.sp ff_hot build/extracted/rectifier.spice build/study/passive_ff tstop=4u
-docs/studies/run_study.sh docs/studies/doubler_step.sp tt /dev/null build/study/step_b vlow=1.5 rl=1k phase=0 td=3n
+doc/studies/run_study.sh doc/studies/passive_unloaded.sp ff_hot build/extracted/rectifier.spice build/study/passive_ff tstop=4u
+doc/studies/run_study.sh doc/studies/doubler_step.sp tt /dev/null build/study/step_b vlow=1.5 rl=1k phase=0 td=3n
 ```
 
 The extraction writes the rectifier with capacitance only, as the benches hold it. The runs with wire resistance used the same cell extracted while the rectifier had `parasitics = "rc"`. On a shared 8-core machine these ran at 160 to 230 s per simulated microsecond, against about 12 s with capacitance only, and the mean VDC differs by 3 to 4 mV between the two. The extrapolation of `passive_unloaded.sp` (`vdc_settled`) is only meaningful when its three windows do not overlap, which takes a run of 6 us or more. The 4 us runs above did not need it, because their windows already agreed.

@@ -28,7 +28,7 @@ The wiring adds 15.4 %, 18.5 % and 13.5 % to the NMOS switch and 13.8 %, 16.1 % 
 
 ## Design currents
 
-Every power net is sized for its RMS current with `pewter.rules.width_for_current`, which applies the current-density table of `pewter/rules.py` (taken from the kit's technology LEF at a junction temperature of 90 C). The currents come from `docs/studies/power_currents.sp` at tt, run with `run_study.sh` for the three operating points below, with the PMOS gates either cross-coupled (as the rectifier runs today and as the block runs before the drivers are ready) or driven by ideal comparators of 1 ns. The study holds the bare kit devices and 200 pF, without wiring.
+Every power net is sized for its RMS current with `pewter.rules.width_for_current`, which applies the current-density table of `pewter/rules.py` (taken from the kit's technology LEF at a junction temperature of 90 C). The currents come from `doc/studies/power_currents.sp` at tt, run with `run_study.sh` for the three operating points below, with the PMOS gates either cross-coupled (as the rectifier runs today and as the block runs before the drivers are ready) or driven by ideal comparators of 1 ns. The study holds the bare kit devices and 200 pF, without wiring.
 
 | Input | Load | PMOS gates | Mean VDC | Coil | N1 | P1 | C_top | Load |
 |---|---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The areas are signoff's figures from `signoff run signoff/frontend.toml` with th
 
 ## Active diodes
 
-Each PMOS switch has its own active diode in `drivers`. It compares its AC node (IN) with VDC and pulls the switch's gate to VSS while the node is above VDC, so the switch conducts only forward. The comparator's inputs and the passive drive work from VDC and the AC node. The bias, gain stages and driver run from the control rail VCTL (`docs/control.md`), which equals VDC at 4 V peak. Each active diode holds these parts, with the device sizes of `pewter/drivers.py`:
+Each PMOS switch has its own active diode in `drivers`. It compares its AC node (IN) with VDC and pulls the switch's gate to VSS while the node is above VDC, so the switch conducts only forward. The comparator's inputs and the passive drive work from VDC and the AC node. The bias, gain stages and driver run from the control rail VCTL (`doc/control.md`), which equals VDC at 4 V peak. Each active diode holds these parts, with the device sizes of `pewter/drivers.py`:
 
 | Part | Devices | Purpose |
 |---|---|---|
@@ -152,7 +152,7 @@ The inputs come from the layout library and from the bench itself, never from it
 
 These come from `signoff run signoff/frontend.toml` with the active diodes. The row passes at every corner, at ss_cold by 0.07 points only. The model reads high everywhere, because it leaves out what the active diodes lose while they switch: the drivers' shoot-through current, the delay of each comparator's turn-on, during which the PMOS body diode carries the current, and the charge on the drains of the driver and passive devices at each PMOS gate. On the rectifier extracted with wire resistance (`make wire-study`, tt, see the run table) the model reads 5.35 points high, because its path holds only the switches and the source, and the wiring costs another point of PCE. An earlier version of the model that took the mean of the on and off gate capacitances over the whole swing, and no gain stages, read 4.81, 5.31 and 4.83 points high. A comparator offset of 50 or 100 mV, added to that model as a turn-on threshold in a run outside the repository, moved its PCE by 0.1 and 0.2 points and its VDC by 2 and 8 mV, so the offset is not what the model misses.
 
-`make characterise` runs the bridge bench at tt over load and input peak and writes `docs/characterisation.md`. Over the sweep the model reads 1.5 to 8.9 points high. It stays within the 5-point band at 4 V peak from 0.3 to 1 kOhm, at 3 V peak from 1 kOhm and at 5 V peak up to 0.5 kOhm. It misses the band in two places, for two reasons.
+`make characterise` runs the bridge bench at tt over load and input peak and writes `doc/characterisation.md`. Over the sweep the model reads 1.5 to 8.9 points high. It stays within the 5-point band at 4 V peak from 0.3 to 1 kOhm, at 3 V peak from 1 kOhm and at 5 V peak up to 0.5 kOhm. It misses the band in two places, for two reasons.
 
 - At 3 V peak into 0.3 and 0.5 kOhm (8.9 and 6.2 points) the predicted VDC is 0.14 to 0.18 V high. The bench measures the on-resistance with 3.3 V on the gate, while the PMOS gates only swing to VDC, 2.0 V at 0.3 kOhm, so the real switches are weaker than the model's.
 - At 5 V peak into 1 and 1.3 kOhm (6.2 and 8.2 points), and at 4 V into 1.3 kOhm (5.3 points), the output power is small against the switching losses that the model leaves out, which grow with VDC and do not shrink with the load.
@@ -184,7 +184,7 @@ DRC, LVS and extraction pass on `bridge`, `power_path` and `rectifier`, and DRC 
 
 ### Injection
 
-`make injection-study` extracts the rectifier (capacitance only) and runs `benches/injection.py`. The study drives the circuit of the bridge bench for 60 cycles from a zero state at every corner, at 4 V peak into 1 kOhm and into 0.3 kOhm, with the active diodes enabled at 1 us as in the bench, and saves each finger's junction current on its AC node. The steady-state window is the last 20 cycles and the cold-start window the first 20, which holds the enable. The study writes `docs/injection.md`, which gives every switch. The table below gives, for each case, the switch with the larger peak on each row, with the forward voltage at its terminals at that moment and its mean over the window (reverse current counted as zero).
+`make injection-study` extracts the rectifier (capacitance only) and runs `benches/injection.py`. The study drives the circuit of the bridge bench for 60 cycles from a zero state at every corner, at 4 V peak into 1 kOhm and into 0.3 kOhm, with the active diodes enabled at 1 us as in the bench, and saves each finger's junction current on its AC node. The steady-state window is the last 20 cycles and the cold-start window the first 20, which holds the enable. The study writes `doc/injection.md`, which gives every switch. The table below gives, for each case, the switch with the larger peak on each row, with the forward voltage at its terminals at that moment and its mean over the window (reverse current counted as zero).
 
 | Case | Corner | NMOS peak | NMOS mean | PMOS peak | PMOS mean |
 |---|---|---|---|---|---|
@@ -274,7 +274,7 @@ Both switches exceed the 20 % limit at ss_cold by hand, the NMOS switch by a wid
 
 ## Performance
 
-The figures below come from the final `signoff run signoff/frontend.toml` of the control rail (`docs/runs.md`) on the extracted rectifier and control rail (capacitance only), with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC.
+The figures below come from the final `signoff run signoff/frontend.toml` of the control rail (`doc/runs.md`) on the extracted rectifier and control rail (capacitance only), with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC.
 
 | Bench | Corner | PCE | VCE | Mean VDC | Peak VDC | Drift |
 |---|---|---|---|---|---|---|
@@ -285,7 +285,7 @@ The figures below come from the final `signoff run signoff/frontend.toml` of the
 | heavy | ss_cold | 76.84 % | 74.15 % | 2.966 V | 3.420 V | 0.00008 % |
 | heavy | ff_hot | 73.74 % | 70.16 % | 2.806 V | 3.331 V | 0.0006 % |
 
-Before the control rail the bridge bench gave 80.97, 80.90 and 80.50 % PCE and 85.60, 86.22 and 84.76 % VCE. The rail's detectors and keepers now draw about 50 uA from VDC (`docs/control.md`), which costs 0.9 to 1.4 points of PCE.
+Before the control rail the bridge bench gave 80.97, 80.90 and 80.50 % PCE and 85.60, 86.22 and 84.76 % VCE. The rail's detectors and keepers now draw about 50 uA from VDC (`doc/control.md`), which costs 0.9 to 1.4 points of PCE.
 
 pce_bridge (at least 65 %) and vce_bridge (at least 80 %) pass at every corner, and the stretch row pce_heavy (at least 65 %) is met too. The plan aims for 75 % PCE and 85 % VCE at 1 kOhm. PCE keeps that margin everywhere, but VCE at ff_hot falls 0.61 points short of it. With ideal comparators of 1 ns delay the feasibility study `ideal_comparator.sp` gives 3.44 V at ff and 85 C (86 %) with the same switches, so the extracted rectifier loses about 50 mV to its active diodes and its wiring capacitance. None of the bias currents and offsets in the table of [Active diodes](#active-diodes) gains that back at ff_hot without losing more at the other corners, and wider switches are the lever left. Before the active diodes the same rectifier gave 36.1 to 36.7 % PCE and 70.3 to 72.7 % VCE, because its passive PMOS gates let current flow back from C_top into the coil.
 

@@ -6,7 +6,7 @@ The front-end sign-off must end within 40 minutes on a 2-core machine, faults in
 
 The bridge bench holds the extracted `rectifier` (capacitance only, see below) and simulates 60 cycles (4.42 us) at a maximum step of 0.1 ns on one ngspice thread. With the active diodes the rectifier holds 452 transistor fingers. Its bench was run by itself at tt with `benches/standalone.py` on the netlist of `signoff extract signoff/frontend.toml rectifier`, on an 8-core machine with nothing else running: 49.0 s, or about 11 s per simulated us. That is 3.8 times the rate of the passive rectifier below, and about half the 20 s per us that the projection assumes for the finished front end.
 
-The passive rectifier (before the active diodes) was run for each corner again from the deck that `signoff run signoff/frontend.toml` wrote for the power path of `docs/bridge.md`, on an 8-core machine on which one other ngspice job was running. Loading the kit's models and the netlist takes about 1 s (the esr deck, which runs one AC point, takes 1.1 s in all).
+The passive rectifier (before the active diodes) was run for each corner again from the deck that `signoff run signoff/frontend.toml` wrote for the power path of `doc/bridge.md`, on an 8-core machine on which one other ngspice job was running. Loading the kit's models and the netlist takes about 1 s (the esr deck, which runs one AC point, takes 1.1 s in all).
 
 | Corner | Wall time | Rate after loading |
 |---|---|---|
@@ -30,7 +30,7 @@ The bridge and heavy benches are run at tt on the rectifier extracted with wire 
 
 | Power path | Bench | Extraction | PCE | VCE | Mean VDC | Wall time |
 |---|---|---|---|---|---|---|
-| bridge over the array, metal5 feed (`docs/bridge.md`) | bridge | capacitance only | 36.33 % | 71.50 % | 2.860 V | 13.7 s |
+| bridge over the array, metal5 feed (`doc/bridge.md`) | bridge | capacitance only | 36.33 % | 71.50 % | 2.860 V | 13.7 s |
 | same | bridge | wire resistance, 7428 resistors | 36.23 % | 70.88 % | 2.835 V | 289 s |
 | same | heavy | capacitance only | 60.02 % | 65.63 % | 2.625 V | |
 | same | heavy | wire resistance | 59.09 % | 64.42 % | 2.577 V | 295 s |
@@ -52,9 +52,9 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
-| `signoff run signoff/frontend.toml -j 6`, with the control rail (final layout of `docs/control.md`), rail and handover benches, three bridge faults | 8 cores, beside a pytest run | 9 min 16 s | spec 314 s, faults 241 s, drc 128 s; a rail run of 8 us took 117 s at tt with six runs at once |
+| `signoff run signoff/frontend.toml -j 6`, with the control rail (final layout of `doc/control.md`), rail and handover benches, three bridge faults | 8 cores, beside a pytest run | 9 min 16 s | spec 314 s, faults 241 s, drc 128 s; a rail run of 8 us took 117 s at tt with six runs at once |
 | `signoff run signoff/frontend.toml`, with the active diodes and the three bridge faults | 8 cores | not timed | faults 131 s (bridge_tenth_width and cross_gates_pce at three corners, cross_gates_lvs), spec 119 s, drc 111 s |
-| `signoff run signoff/frontend.toml`, with the guard rings of `docs/bridge.md` | 8 cores, beside the primitives run | not timed | drc 108 s, spec 49 s, pex 25 s, lvs 14 s |
+| `signoff run signoff/frontend.toml`, with the guard rings of `doc/bridge.md` | 8 cores, beside the primitives run | not timed | drc 108 s, spec 49 s, pex 25 s, lvs 14 s |
 | `signoff run signoff/primitives.toml`, same | 8 cores, beside the frontend run | not timed | drc 44 s, spec 6 s |
 | `make injection-study` (6 runs of 4.4 us, three at a time) | 8 cores | 39 s | 15 to 18 s a run |
 | `signoff run signoff/frontend.toml`, power path over the array, before the guard rings | 8 cores | 1 min 29 s | drc 88 s, spec 38 s (bridge, heavy and passive at three corners, esr at three corners) |

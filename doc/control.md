@@ -36,7 +36,7 @@ At power-up every node of the logic starts at VSS, and below a PMOS threshold on
 
 ## Minimum supply of the active diodes
 
-The study `docs/studies/min_supply.sp` runs the extracted rectifier at ss_cold with VCTL forced, 1.5 V peak into 10 kOhm, and the active diodes enabled at 1 us. It prints the turn-off delays as the bridge bench measures them (`benches/turnoff.inc`, which `run_study.sh` copies into the run folder), and the table gives P1's.
+The study `doc/studies/min_supply.sp` runs the extracted rectifier at ss_cold with VCTL forced, 1.5 V peak into 10 kOhm, and the active diodes enabled at 1 us. It prints the turn-off delays as the bridge bench measures them (`benches/turnoff.inc`, which `run_study.sh` copies into the run folder), and the table gives P1's.
 
 | VCTL | Turn-off delay of P1 | Mean VDC |
 |---|---|---|
@@ -48,11 +48,11 @@ The study `docs/studies/min_supply.sp` runs the extracted rectifier at ss_cold w
 | 2.8 V | not measured | 0.477 V |
 | 3.3 V | not measured | 0.476 V |
 
-By linear interpolation the delay reaches 2 ns at 1.94 V, so that is the comparators' minimum supply at ss_cold. The study also shows an upper limit, which the plan did not foresee. From 2.4 V up the active diodes pull VDC down, to 0.48 V at 2.8 V. The likely cause is the first gain stage. It runs from VCTL, but its input, the comparator's output, only rises to the AC node, which is near VDC. Once VCTL is more than a PMOS threshold above VDC, that stage's PMOS stays on, and the switch is no longer turned off in time. A ratioed first stage (PMOS 2.4/1 um against NMOS 8.8/0.5 um) and a wider input pair (17.6 um) removed the collapse in schematic runs. In a sign-off run they slowed the turn-off at 4 V peak to 2.1 to 3.6 ns, PCE fell to 78.5, 79.8 and 76.9 %, and pce_hand_model failed at 6.0 to 7.9 points. The drawn sizes are therefore those of the active diodes before the rail. The runs were made with `docs/studies/run_study.sh` on the rectifier that the final `signoff run signoff/frontend.toml` of `docs/runs.md` extracted.
+By linear interpolation the delay reaches 2 ns at 1.94 V, so that is the comparators' minimum supply at ss_cold. The study also shows an upper limit, which the plan did not foresee. From 2.4 V up the active diodes pull VDC down, to 0.48 V at 2.8 V. The likely cause is the first gain stage. It runs from VCTL, but its input, the comparator's output, only rises to the AC node, which is near VDC. Once VCTL is more than a PMOS threshold above VDC, that stage's PMOS stays on, and the switch is no longer turned off in time. A ratioed first stage (PMOS 2.4/1 um against NMOS 8.8/0.5 um) and a wider input pair (17.6 um) removed the collapse in schematic runs. In a sign-off run they slowed the turn-off at 4 V peak to 2.1 to 3.6 ns, PCE fell to 78.5, 79.8 and 76.9 %, and pce_hand_model failed at 6.0 to 7.9 points. The drawn sizes are therefore those of the active diodes before the rail. The runs were made with `doc/studies/run_study.sh` on the rectifier that the final `signoff run signoff/frontend.toml` of `doc/runs.md` extracted.
 
 ## Results
 
-The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V and at 5 V peak, for 8 us. EN is high from the start, so RDY follows the drivers-ready level. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V. The figures below come from `signoff run signoff/frontend.toml` on the final layout (the run of the control rail in `docs/runs.md`).
+The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V and at 5 V peak, for 8 us. EN is high from the start, so RDY follows the drivers-ready level. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V. The figures below come from `signoff run signoff/frontend.toml` on the final layout (the run of the control rail in `doc/runs.md`).
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
@@ -66,7 +66,7 @@ The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail
 
 At 4 V peak the VDC detector ties VCTL to VDC, so the bridge rows are judged with the active diodes on the rail as at high input. In the same run PCE is 79.68, 79.60 and 79.11 % and VCE 85.37, 86.29 and 84.39 % at tt, ss_cold and ff_hot, and pce_hand_model reads 4.49, 4.78 and 4.68 points. PCE is 0.9 to 1.4 points lower than before the rail, mostly because the rail's detectors and keepers draw 51, 64 and 46 uA from VDC at 3.3 V with RDY high. Those figures come from an operating point of the extracted cell alone at each corner, in a deck outside the repository. The bridge bench's own operating point (`benches/hand.inc`) measures the active diodes and the rail together at 159, 187 and 148 uA.
 
-The control rail's figures for the brown-out rule (`docs/rules.md`) are these. At 4 V peak VCTL equals VDC less the drop across mv. C_ctl is 21.9 pF nominal. I_ctl is the active diodes' current and the rail's own, 159, 187 and 148 uA at 3.3 V at tt, ss_cold and ff_hot (the hand analysis's operating point). The detector and the PGOOD logic are not built, so their minimum supply is not known yet. With that I_ctl, C_ctl alone would droop 2.4 V in 328 ns, so the brown-out detector will need its own supply or a much smaller load.
+The control rail's figures for the brown-out rule (`doc/rules.md`) are these. At 4 V peak VCTL equals VDC less the drop across mv. C_ctl is 21.9 pF nominal. I_ctl is the active diodes' current and the rail's own, 159, 187 and 148 uA at 3.3 V at tt, ss_cold and ff_hot (the hand analysis's operating point). The detector and the PGOOD logic are not built, so their minimum supply is not known yet. With that I_ctl, C_ctl alone would droop 2.4 V in 328 ns, so the brown-out detector will need its own supply or a much smaller load.
 
 ## What is not met
 
@@ -83,6 +83,6 @@ These schematic versions were run at the three corners at 1.5 V peak (decks outs
 | Drivers' pull-up on VDC, which takes the gate charge off VCTL | VDC fell to 1.15 to 1.20 V |
 | Pump regulated to VDC plus a PMOS threshold | VCTL 1.3 to 2.0 V mean, turn-off delay 2.7 to 8.8 ns |
 
-A fix needs both a stronger pump and a comparator whose first stage accepts a supply well above VDC. A level shifter after the common-gate stage, and pump switches with boosted gates, are the next steps. The enable pulse of P2's body diode at the hand-over (`docs/bridge.md`) is also still open, because RDY starts the bias and releases the passive drive at the same time.
+A fix needs both a stronger pump and a comparator whose first stage accepts a supply well above VDC. A level shifter after the common-gate stage, and pump switches with boosted gates, are the next steps. The enable pulse of P2's body diode at the hand-over (`doc/bridge.md`) is also still open, because RDY starts the bias and releases the passive drive at the same time.
 
-`make characterise` and `make injection-study` were not run again with the control rail, so `docs/characterisation.md` and `docs/injection.md` describe the rectifier before it. Both now take the control rail's netlist with the rectifier's.
+`make characterise` and `make injection-study` were not run again with the control rail, so `doc/characterisation.md` and `doc/injection.md` describe the rectifier before it. Both now take the control rail's netlist with the rectifier's.
