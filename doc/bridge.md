@@ -7,10 +7,10 @@ The bridge is a full-wave rectifier of four switches. N1 and N2 connect AC1 and 
 | `bridge` | AC1 AC2 VDC VSS G1 G2 GN1 GN2 | N1, N2 (`switch_n_w200_l0p5_f20_i25_s`) and P1, P2 (`switch_p_w400_l0p5_f40_i25_d`), with a collector ring round each row (`ring_n_w57p44_h14p7_t0p35`, `ring_p_w73p98_h15p44_t1`) |
 | `storage` | VDC VMID | C_top (`mim_u30_r10_c11_ring_m5`) |
 | `power_path` | AC1 AC2 VDC VSS G1 G2 GN1 GN2 | `bridge` over `storage`, VMID on VSS |
-| `drivers` | AC1 AC2 VDC VSS EN G1 G2 | the active diodes of P1 (AC1 to G1) and P2 (AC2 to G2) in one routed row |
-| `rectifier` | AC1 AC2 VDC VSS EN G1 G2 | `power_path` with GN1 on AC2 and GN2 on AC1, and `drivers` above the bridge |
+| `drivers` | AC1 AC2 VDC VCTL VSS EN G1 G2 | the active diodes of P1 (AC1 to G1) and P2 (AC2 to G2) in one routed row |
+| `rectifier` | AC1 AC2 VDC VCTL VSS EN G1 G2 | `power_path` with GN1 on AC2 and GN2 on AC1, and `drivers` above the bridge |
 
-The gates are G1 (P1), G2 (P2), GN1 (N1) and GN2 (N2). In `rectifier`, G1 and G2 are outputs of the drivers, brought out so that a bench can time them.
+The gates are G1 (P1), G2 (P2), GN1 (N1) and GN2 (N2). In `rectifier`, G1 and G2 are outputs of the drivers, brought out so that a bench can time them. VCTL is the control rail of the `control` cell (Control rail), which supplies the drivers' bias, gain stages and output stages.
 
 ## Sizing
 
@@ -81,7 +81,7 @@ The areas are signoff's figures from `signoff run signoff/frontend.toml` with th
 
 ## Active diodes
 
-Each PMOS switch has its own active diode in `drivers`. It compares its AC node (IN) with VDC and pulls the switch's gate to VSS while the node is above VDC, so the switch conducts only forward. The comparator's inputs and the passive drive work from VDC and the AC node. The bias, gain stages and driver run from the control rail VCTL (`doc/control.md`), which equals VDC at 4 V peak. Each active diode holds these parts, with the device sizes of `pewter/drivers.py`:
+Each PMOS switch has its own active diode in `drivers`. It compares its AC node (IN) with VDC and pulls the switch's gate to VSS while the node is above VDC, so the switch conducts only forward. The comparator's inputs and the passive drive work from VDC and the AC node. The bias, gain stages and driver run from the control rail VCTL (Control rail), which equals VDC at 4 V peak. Each active diode holds these parts, with the device sizes of `pewter/drivers.py`:
 
 | Part | Devices | Purpose |
 |---|---|---|
@@ -98,7 +98,7 @@ The two active diodes draw 116 uA from VDC and VCTL together at tt with EN high,
 
 While EN is low the driver floats (ep and en are off) and the bias is off. The gate then follows the other AC node (CROSS) through switches that IN itself turns on. pa, whose gate is IN, passes a high CROSS while IN is low. na passes a low CROSS while IN is high, its gate pg following IN through rr. When EN rises, pe and rr turn off and nc pulls pg to VSS. None of these switches needs VDC, so the cold start is that of the cross-coupled bridge. A transmission gate whose gates came from EN and an inverter on VDC was tried first. At 1.5 V peak and ss_cold its switches had no gate drive, the PMOS gates floated, and the passive bench's VDC fell to 0.53 V (passive_por_margin -567 mV, from `signoff run signoff/frontend.toml` on that version). With the present network the margin is 193, 271 and 114 mV at tt, ss_cold and ff_hot, against 195, 257 and 133 mV with the gates wired to the other AC node. The sizes of pa and na were set by that margin. In schematic runs at ff and 85 C the unloaded VDC was 1.207 V with both at 10 um and 1.270 V with pa at 20 um and na at 80 um.
 
-The bias current and the offset ratio were set by runs of the bridge bench on the extracted rectifier at the three corners (`benches/standalone.py` on `signoff extract` of each version). A larger bias speeds up the comparator, but it costs supply current and, at ss_cold, turns the switch off too early. A larger ratio does the same through the offset. The chosen point is the best VCE at ff_hot found.
+The bias current and the offset ratio were set by runs of the bridge bench on the extracted rectifier at the three corners (on `signoff extract` of each version, with a runner of the bench outside signoff that the project no longer keeps). A larger bias speeds up the comparator, but it costs supply current and, at ss_cold, turns the switch off too early. A larger ratio does the same through the offset. The chosen point is the best VCE at ff_hot found.
 
 | Bias (mb1 width) | m4 over m3 | PCE tt / ss_cold / ff_hot | VCE tt / ss_cold / ff_hot |
 |---|---|---|---|
@@ -117,14 +117,14 @@ The bridge and heavy benches measure each active diode's turn-off delay in the s
 
 | Bench | Corner | PMOS threshold | P1 (AC1) | P2 (AC2) |
 |---|---|---|---|---|
-| bridge (1 kOhm) | tt | 1.03 V | 0.27 ns | 0.42 ns |
-| bridge | ss_cold | 1.20 V | -0.79 ns | -0.63 ns |
-| bridge | ff_hot | 0.88 V | 1.14 ns | 1.29 ns |
-| heavy (0.3 kOhm) | tt | 1.03 V | 1.37 ns | 1.51 ns |
-| heavy | ss_cold | 1.20 V | 0.47 ns | 0.64 ns |
-| heavy | ff_hot | 0.88 V | 1.86 ns | 2.02 ns |
+| bridge (1 kOhm) | tt | 1.03 V | 0.31 ns | 0.50 ns |
+| bridge | ss_cold | 1.20 V | -0.78 ns | -0.60 ns |
+| bridge | ff_hot | 0.88 V | 1.13 ns | 1.29 ns |
+| heavy (0.3 kOhm) | tt | 1.03 V | 1.33 ns | 1.48 ns |
+| heavy | ss_cold | 1.20 V | 0.51 ns | 0.68 ns |
+| heavy | ff_hot | 0.88 V | 1.87 ns | 2.06 ns |
 
-These are from the final sign-off run of the control rail. Before the rail the bridge bench gave -0.35 to 0.42 ns and the heavy bench -0.39 to 1.49 ns. The delays at 1 kOhm are 0.6 to 0.9 ns longer than before, and the cause was not isolated. Every delay at ss_cold is within the 2 ns aimed for there. P2 in the heavy bench at ff_hot is 0.02 ns over 2 ns, which no row judges. `tests/test_turnoff.py` runs the same measure on stand-in waveforms whose delays are known (1.5 ns and -0.8 ns, in both orders). It found that a window opening at a cycle boundary paired P2's falling edge with the gate edge of the next cycle, so each active diode's window now opens half a cycle away from its own edges.
+These are from the sign-off run of the issue 15 landing (0.5 ns). The 0.1 ns run of the same decks differs by at most 0.08 ns (run table, Maximum step). Before the control rail the bridge bench gave -0.35 to 0.42 ns and the heavy bench -0.39 to 1.49 ns. The delays at 1 kOhm are 0.6 to 0.9 ns longer than before, and the cause was not isolated. Every delay at ss_cold is within the 2 ns aimed for there. P2 in the heavy bench at ff_hot is 0.06 ns over 2 ns, which no row judges. `tests/test_turnoff.py` runs the same measure on stand-in waveforms whose delays are known (1.5 ns and -0.8 ns, in both orders). It found that a window opening at a cycle boundary paired P2's falling edge with the gate edge of the next cycle, so each active diode's window now opens half a cycle away from its own edges.
 
 ### Layout
 
@@ -142,22 +142,36 @@ The model treats the bridge in bridge mode as a full-wave rectifier that charges
 - the charge that swings each switch's gate and the gain stages' and drivers' gates through VDC once a cycle, with the off capacitance up to the threshold and the on capacitance above it
 - each comparator's sink current from its AC node while its switch conducts
 
-The inputs come from the layout library and from the bench itself, never from its transient. The switch sizes, the gain stages' widths and the storage capacitance (200.5 pF nominal) come from `pewter.design` and `pewter.drivers`. The bridge bench (`benches/hand.inc`) runs an operating point before its transient, on bare switches of the drawn sizes (on-resistance with 3.3 V on the gate and 50 mV across, and the gate capacitance on and off), on threshold devices of W/L = 10/1 at 1 uA, and on a second copy of the extracted `drivers` at VDC = 3.3 V. It prints these figures into the run's log, and the post script `benches/pce_hand.py` reads them, predicts the PCE and prints `model_error_pct`, the distance from the bench's PCE in points. The row pce_hand_model holds it at 5 points or less.
+The inputs come from the layout library and from an operating point at the corner, never from the transient. The switch sizes, the gain stages' widths and the storage capacitance (200.5 pF nominal) come from `pewter.design` and `pewter.drivers`. After the bridge bench's transient, its post script `benches/hand_op.py` runs the operating point `benches/hand_op.sp` in the same run folder, with the models and corner that signoff wrote into the transient's deck. It holds bare switches of the drawn sizes (on-resistance with 3.3 V on the gate and 50 mV across, and the gate capacitance on and off), threshold devices of W/L = 10/1 at 1 uA, and the drivers and the control rail at VDC = VCTL = 3.3 V. The drivers and the rail are taken from their schematics, because at DC the extracted capacitances play no part. At tt the schematics give 159.3008 uA of supply current against 159.3014 uA for the extracted cells (a `signoff sim` run of the bridge bench at 0.5 ns before the move, in the run table). The operating point takes 2 to 3 s, where it used to slow the transient by half. `benches/pce_hand.py` then reads both logs, predicts the PCE and prints `model_error_pct`, the distance from the bench's PCE in points. The row pce_hand_model holds it at 5 points or less.
 
 | Corner | PCE simulated | PCE predicted | model_error_pct | VDC simulated | VDC predicted | Conduction angle | Iloss |
 |---|---|---|---|---|---|---|---|
-| tt | 80.97 % | 85.35 % | 4.38 | 3.424 V | 3.477 V | 58.2 deg | 200 uA |
-| ss_cold | 80.90 % | 85.83 % | 4.93 | 3.449 V | 3.516 V | 55.6 deg | 220 uA |
-| ff_hot | 80.50 % | 84.85 % | 4.36 | 3.390 V | 3.449 V | 59.9 deg | 192 uA |
+| tt | 79.55 % | 84.17 % | 4.62 | 3.415 V | 3.477 V | 58.2 deg | 251 uA |
+| ss_cold | 79.47 % | 84.39 % | 4.91 | 3.451 V | 3.516 V | 55.6 deg | 284 uA |
+| ff_hot | 78.96 % | 83.79 % | 4.83 | 3.375 V | 3.449 V | 59.9 deg | 238 uA |
 
-These come from `signoff run signoff/frontend.toml` with the active diodes. The row passes at every corner, at ss_cold by 0.07 points only. The model reads high everywhere, because it leaves out what the active diodes lose while they switch: the drivers' shoot-through current, the delay of each comparator's turn-on, during which the PMOS body diode carries the current, and the charge on the drains of the driver and passive devices at each PMOS gate. On the rectifier extracted with wire resistance (`make wire-study`, tt, see the run table) the model reads 5.35 points high, because its path holds only the switches and the source, and the wiring costs another point of PCE. An earlier version of the model that took the mean of the on and off gate capacitances over the whole swing, and no gain stages, read 4.81, 5.31 and 4.83 points high. A comparator offset of 50 or 100 mV, added to that model as a turn-on threshold in a run outside the repository, moved its PCE by 0.1 and 0.2 points and its VDC by 2 and 8 mV, so the offset is not what the model misses.
+These come from the sign-off run of the issue 15 landing in the run table, at a maximum step of 0.5 ns. The row passes at every corner, at ss_cold by 0.09 points only. The 0.1 ns run of the same benches gave 4.49, 4.79 and 4.68 points, because its PCE is 0.13 to 0.16 points higher. The model reads high everywhere, because it leaves out what the active diodes lose while they switch: the drivers' shoot-through current, the delay of each comparator's turn-on, during which the PMOS body diode carries the current, and the charge on the drains of the driver and passive devices at each PMOS gate. On the rectifier extracted with wire resistance (`make wire-study`, tt, 0.1 ns, see the run table) the model reads 5.55 points high, because its path holds only the switches and the source, and the wiring costs another point of PCE. That run is listed as `misses:pce_hand_model_wire`, and its recorded inputs are a unit case. An earlier version of the model that took the mean of the on and off gate capacitances over the whole swing, and no gain stages, read 4.81, 5.31 and 4.83 points high. A comparator offset of 50 or 100 mV, added to that model as a turn-on threshold in a run outside the repository, moved its PCE by 0.1 and 0.2 points and its VDC by 2 and 8 mV, so the offset is not what the model misses.
 
-`make characterise` runs the bridge bench at tt over load and input peak and writes `doc/characterisation.md`. Over the sweep the model reads 1.5 to 8.9 points high. It stays within the 5-point band at 4 V peak from 0.3 to 1 kOhm, at 3 V peak from 1 kOhm and at 5 V peak up to 0.5 kOhm. It misses the band in two places, for two reasons.
+`make characterise` runs the bridge bench at tt over load and input peak and writes `doc/characterisation.md`. That table was last written before the control rail and the move of the operating point, and was not written again since. Over that sweep the model reads 1.5 to 8.9 points high. It stays within the 5-point band at 4 V peak from 0.3 to 1 kOhm, at 3 V peak from 1 kOhm and at 5 V peak up to 0.5 kOhm. It misses the band in two places, for two reasons.
 
 - At 3 V peak into 0.3 and 0.5 kOhm (8.9 and 6.2 points) the predicted VDC is 0.14 to 0.18 V high. The bench measures the on-resistance with 3.3 V on the gate, while the PMOS gates only swing to VDC, 2.0 V at 0.3 kOhm, so the real switches are weaker than the model's.
 - At 5 V peak into 1 and 1.3 kOhm (6.2 and 8.2 points), and at 4 V into 1.3 kOhm (5.3 points), the output power is small against the switching losses that the model leaves out, which grow with VDC and do not shrink with the load.
 
 The unit cases in `tests/test_pce_hand.py` compare the model with an operating point worked by hand in the test's comments (4 V peak, 29 Ohm, 1 kOhm and no ripple, 90.078 %), check the conduction angle either side of the load at which VDC falls through half the peak, swap unequal switches and gates, and feed the post script a recorded log of the ff_hot run with figures missing, garbled or repeated.
+
+## Findings for later blocks
+
+The work on the active diodes showed these points, which later blocks must respect.
+
+| Finding | What it means for later blocks |
+|---|---|
+| A transmission gate whose gates come from EN and an inverter on VDC cannot hold the passive drive. At 1.5 V peak and ss_cold its switches had no gate drive, and the passive VDC fell to 0.53 V. | Any switch that must work before the control rail exists needs a gate that the coil itself drives. The passive drive now uses switches that the AC node turns on. |
+| With the bias off, a comparator's output floated and its gain stages drew 89 uA from VDC. | Every block with a power-down needs its outputs held, not only its bias cut. |
+| At the enable, P2's body diode carries one pulse of 14 to 29 mA for about 9 ns, because the passive drive lets go before the comparator's bias has settled. | The drivers-ready sequence of the control rail (R3) should start the bias first and release the passive drive a few nanoseconds later. |
+| When they were built, the active diodes drew 116 uA from VDC at tt, 3.4 % of the load power at 1 kOhm, and VCE at ff_hot was 84.76 %, 0.24 points under the plan's aim of 85 %. | A lower bias is the lever if PCE is needed elsewhere, at the cost of comparator delay (the tuning table of [Active diodes](#active-diodes)). |
+| A turn-off measure whose window opened at a cycle boundary paired an edge with the next cycle's, which its unit case on stand-in waveforms found. | Each timing measure needs a window that opens away from the edges it times. |
+
+The hand-over pulse above is still open.
 
 ## Guard rings
 
@@ -274,21 +288,21 @@ Both switches exceed the 20 % limit at ss_cold by hand, the NMOS switch by a wid
 
 ## Performance
 
-The figures below come from the final `signoff run signoff/frontend.toml` of the control rail (`doc/runs.md`) on the extracted rectifier and control rail (capacitance only), with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC.
+The figures below come from the sign-off run of the issue 15 landing in the run table, on the extracted rectifier and control rail (capacitance only) at a maximum step of 0.5 ns, with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. Each bench runs 55 cycles and takes its figures over the last 20. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC.
 
 | Bench | Corner | PCE | VCE | Mean VDC | Peak VDC | Drift |
 |---|---|---|---|---|---|---|
-| bridge (4 V peak, 1 kOhm) | tt | 79.68 % | 85.37 % | 3.415 V | 3.644 V | 0.0000014 % |
-| bridge | ss_cold | 79.60 % | 86.29 % | 3.452 V | 3.672 V | 0.0002 % |
-| bridge | ff_hot | 79.11 % | 84.39 % | 3.376 V | 3.630 V | 0.00004 % |
-| heavy (4 V peak, 0.3 kOhm) | tt | 75.05 % | 71.88 % | 2.875 V | 3.359 V | 0.0002 % |
-| heavy | ss_cold | 76.84 % | 74.15 % | 2.966 V | 3.420 V | 0.00008 % |
-| heavy | ff_hot | 73.74 % | 70.16 % | 2.806 V | 3.331 V | 0.0006 % |
+| bridge (4 V peak, 1 kOhm) | tt | 79.55 % | 85.37 % | 3.415 V | 3.645 V | 0.0068 % |
+| bridge | ss_cold | 79.47 % | 86.28 % | 3.451 V | 3.673 V | 0.0043 % |
+| bridge | ff_hot | 78.96 % | 84.39 % | 3.375 V | 3.631 V | 0.0028 % |
+| heavy (4 V peak, 0.3 kOhm) | tt | 75.01 % | 71.88 % | 2.875 V | 3.359 V | 0.031 % |
+| heavy | ss_cold | 76.78 % | 74.14 % | 2.966 V | 3.420 V | 0.0008 % |
+| heavy | ff_hot | 73.69 % | 70.15 % | 2.806 V | 3.331 V | 0.0004 % |
 
-Before the control rail the bridge bench gave 80.97, 80.90 and 80.50 % PCE and 85.60, 86.22 and 84.76 % VCE. The rail's detectors and keepers now draw about 50 uA from VDC (`doc/control.md`), which costs 0.9 to 1.4 points of PCE.
+At 0.1 ns the same decks give 0.04 to 0.16 points more PCE (79.68, 79.60 and 79.11 % at 1 kOhm). Before the control rail the bridge bench gave 80.97, 80.90 and 80.50 % PCE and 85.60, 86.22 and 84.76 % VCE at 0.1 ns. The rail's detectors and keepers now draw 51, 64 and 46 uA from VDC at 3.3 V (`hand_rail_ua` of the bridge bench's operating point in the same run), which costs 0.9 to 1.4 points of PCE.
 
 pce_bridge (at least 65 %) and vce_bridge (at least 80 %) pass at every corner, and the stretch row pce_heavy (at least 65 %) is met too. The plan aims for 75 % PCE and 85 % VCE at 1 kOhm. PCE keeps that margin everywhere, but VCE at ff_hot falls 0.61 points short of it. With ideal comparators of 1 ns delay the feasibility study `ideal_comparator.sp` gives 3.44 V at ff and 85 C (86 %) with the same switches, so the extracted rectifier loses about 50 mV to its active diodes and its wiring capacitance. None of the bias currents and offsets in the table of [Active diodes](#active-diodes) gains that back at ff_hot without losing more at the other corners, and wider switches are the lever left. Before the active diodes the same rectifier gave 36.1 to 36.7 % PCE and 70.3 to 72.7 % VCE, because its passive PMOS gates let current flow back from C_top into the coil.
 
-The PCE is computed twice. The deck measures it from behavioural power nodes, and `benches/pce_from_load.py` recomputes it with NumPy from the load energy and the source energy in the raw waveforms of the same run. The two agree within 0.004 points at every corner (row pce_load_energy, at most 1 point).
+The PCE is computed twice. The deck measures it from behavioural power nodes, and `benches/pce_from_load.py` recomputes it with NumPy from the load energy and the source energy in the raw waveforms of the same run. The two agree within 0.023 points at every corner in the same run (row pce_load_energy, at most 1 point).
 
-The faults of the plan that concern the bridge are patches in `tests/faults/`, run by every sign-off. `bridge_tenth_width` draws the switches at a tenth of their width in the layout and the schematic, and pce_bridge catches it (57.5 to 59.6 %). `cross_gates.patch` swaps the NMOS cross-coupling in the layout only, so that each NMOS gate meets its own drain. LVS catches it as `cross_gates_lvs`, and pce_bridge catches it as `cross_gates_pce` (6.1 to 6.2 %).
+The faults of the plan that concern the bridge are patches in `tests/faults/`, run by every sign-off. `bridge_tenth_width` draws the switches at a tenth of their width in the layout and the schematic, and pce_bridge catches it (54.8 to 57.6 % in the sign-off run of the issue 15 landing). `cross_gates.patch` swaps the NMOS cross-coupling in the layout only, so that each NMOS gate meets its own drain. LVS catches it as `cross_gates_lvs`, and pce_bridge catches it as `cross_gates_pce` (4.3 to 6.1 % in the same run).
