@@ -152,10 +152,12 @@ The inputs come from the layout library and from an operating point at the corne
 
 These come from the sign-off run of the issue 15 landing in the run table, at a maximum step of 0.5 ns. The row passes at every corner, at ss_cold by 0.09 points only. The 0.1 ns run of the same benches gave 4.49, 4.79 and 4.68 points, because its PCE is 0.13 to 0.16 points higher. The model reads high everywhere, because it leaves out what the active diodes lose while they switch: the drivers' shoot-through current, the delay of each comparator's turn-on, during which the PMOS body diode carries the current, and the charge on the drains of the driver and passive devices at each PMOS gate. On the rectifier extracted with wire resistance (`make wire-study`, tt, 0.1 ns, see the run table) the model reads 5.55 points high, because its path holds only the switches and the source, and the wiring costs another point of PCE. That run is listed as `misses:pce_hand_model_wire`, and its recorded inputs are a unit case. An earlier version of the model that took the mean of the on and off gate capacitances over the whole swing, and no gain stages, read 4.81, 5.31 and 4.83 points high. A comparator offset of 50 or 100 mV, added to that model as a turn-on threshold in a run outside the repository, moved its PCE by 0.1 and 0.2 points and its VDC by 2 and 8 mV, so the offset is not what the model misses.
 
-`make characterise` runs the bridge bench at tt over load and input peak and writes `doc/characterisation.md`. That table was last written before the control rail and the move of the operating point, and was not written again since. Over that sweep the model reads 1.5 to 8.9 points high. It stays within the 5-point band at 4 V peak from 0.3 to 1 kOhm, at 3 V peak from 1 kOhm and at 5 V peak up to 0.5 kOhm. It misses the band in two places, for two reasons.
+`make characterise` runs the bridge bench with `signoff sim` at tt over load and input peak, at the benches' 0.5 ns, and writes the characterisation table (`doc/characterisation.md`). In its run of the issue 15 landing (2 min 33 s on three cores) the model reads 1.9 to 8.8 points high at 4 and 5 V peak. It stays within the 5-point band at 4 V peak from 0.3 to 1 kOhm and at 5 V peak up to 0.5 kOhm. It misses the band in two places.
 
-- At 3 V peak into 0.3 and 0.5 kOhm (8.9 and 6.2 points) the predicted VDC is 0.14 to 0.18 V high. The bench measures the on-resistance with 3.3 V on the gate, while the PMOS gates only swing to VDC, 2.0 V at 0.3 kOhm, so the real switches are weaker than the model's.
-- At 5 V peak into 1 and 1.3 kOhm (6.2 and 8.2 points), and at 4 V into 1.3 kOhm (5.3 points), the output power is small against the switching losses that the model leaves out, which grow with VDC and do not shrink with the load.
+- At 3 V peak the active diodes never take over, because the control rail's VDC detector trips below the drivers-ready level (third review T1). The bridge runs passive at 30.7 to 59.7 % PCE, and the model, which assumes working diodes, reads 18 to 52 points high. This is a fault of the drivers, which the issue "Active diodes over the whole input range" takes up.
+- At 5 V peak into 1 and 1.3 kOhm (6.9 and 8.8 points), and at 4 V into 1.3 kOhm (5.5 points), the output power is small against the switching losses that the model leaves out, and the drivers' supply current, which the model takes at VDC = 3.3 V, rises with VDC.
+
+Before the control rail the same sweep gave 1.5 to 8.9 points, and at 3 V peak into 0.3 and 0.5 kOhm the misses (8.9 and 6.2 points) came from the on-resistance, which the model takes with 3.3 V on the gate while the PMOS gates then swung only to VDC.
 
 The unit cases in `tests/test_pce_hand.py` compare the model with an operating point worked by hand in the test's comments (4 V peak, 29 Ohm, 1 kOhm and no ripple, 90.078 %), check the conduction angle either side of the load at which VDC falls through half the peak, swap unequal switches and gates, and feed the post script a recorded log of the ff_hot run with figures missing, garbled or repeated.
 

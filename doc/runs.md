@@ -1,36 +1,58 @@
 # Sign-off runs and their cost
 
-The front-end sign-off must end within 40 minutes on a 2-core machine, faults included, and the primitives' within 8. This table records what each bench costs on the extracted netlist, and projects the whole plan against that budget. Update it whenever a bench, a corner, a sample or a fault is added.
+The front-end sign-off must end within 40 minutes on a 2-core machine, faults included, and the primitives' within 8. The whole `.ci/run` must end within 60 minutes. This note records what each bench costs on the extracted netlists and projects the whole plan against that budget. Update it whenever a bench, a corner, a sample or a fault is added.
 
 ## Measured rate
 
-The bridge bench holds the extracted `rectifier` (capacitance only, see below) and simulates 60 cycles (4.42 us) at a maximum step of 0.1 ns on one ngspice thread. With the active diodes the rectifier holds 452 transistor fingers. Its bench was run by itself at tt with `benches/standalone.py` on the netlist of `signoff extract signoff/frontend.toml rectifier`, on an 8-core machine with nothing else running: 49.0 s, or about 11 s per simulated us. That is 3.8 times the rate of the passive rectifier below, and about half the 20 s per us that the projection assumes for the finished front end.
+Every transient bench holds the extracted `rectifier` and `control` cells (capacitance only). With the active diodes and the control rail they hold 452 transistor fingers in the rectifier. The times below are the wall time of each ngspice run, from the writing of its deck to the end of its log, in the sign-off run of the issue 15 landing (`signoff run signoff/frontend.toml -j 6` on an 8-core machine with nothing else running, 6 min 25 s in all). Each run had a core of its own.
 
-The passive rectifier (before the active diodes) was run for each corner again from the deck that `signoff run signoff/frontend.toml` wrote for the power path of `doc/bridge.md`, on an 8-core machine on which one other ngspice job was running. Loading the kit's models and the netlist takes about 1 s (the esr deck, which runs one AC point, takes 1.1 s in all).
+| Bench | Maximum step | Simulated time | Wall time per run | Rate |
+|---|---|---|---|---|
+| bridge (4 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 33 to 64 s | 8 s per us at tt and ss_cold |
+| heavy (4 V peak, 0.3 kOhm) | 0.5 ns | 4.06 us | 31 to 50 s | 7 s per us at tt and ss_cold |
+| passive (1.5 V peak, open) | 0.5 ns | 60 cycles, 4.42 us | 26 s | 6 s per us |
+| handover (1.5 V peak, 10 kOhm, ss_cold) | 0.5 ns | 95 cycles, 7.01 us | 41 s | 6 s per us |
+| rail at 1.5 V peak | 0.1 ns | 95 cycles, 7.01 us | 174 to 177 s | 25 s per us |
+| rail at 5 V peak | 0.1 ns | 60 cycles, 4.42 us | 126 to 212 s | 28 to 48 s per us |
+| esr (one AC point) | | | 2 to 3 s | |
 
-| Corner | Wall time | Rate after loading |
+Loading the kit's models and the netlist takes 1 to 3 s of each run. The ff_hot runs of bridge and heavy, and the rail's run at ff_hot and 5 V peak, took longer than the other runs of their bench, and the cause was not looked into. The bridge bench's post scripts, with the operating point of the hand analysis, take 2 to 3 s. Before this landing the operating point and its second copy of the drivers sat in the transient and made a bridge run about twice as long: 68 to 78 s against 35 to 39 s for the heavy bench, in a `signoff sim` run of the earlier 60-cycle decks at 0.5 ns with eight runs on the 8-core machine.
+
+## Maximum step
+
+A transient bench runs at a maximum step of 0.5 ns once its figures agree with a 0.1 ns run at every corner: PCE and VCE within 0.2 points, voltages within 5 mV, times within 0.2 ns. Each deck takes the step from its parameter `tmax`. Both runs were made with `signoff sim signoff/frontend.toml bridge heavy passive rail handover -j 6 --at tmax=0.1n` and `--at tmax=0.5n` on the decks of this landing, and `benches/compare_step.py` compared every figure whose name ends in `_pct`, `_v`, `_mv`, `_ns` or `_us`. 126 of 136 figures agree.
+
+| Bench | Largest difference at 0.5 ns | Step chosen |
 |---|---|---|
-| tt | 13.7 s | 2.9 s per simulated us |
-| ss_cold | 15.5 s | 3.3 s per simulated us |
-| ff_hot | 15.0 s | 3.2 s per simulated us |
+| bridge | PCE 0.16 points lower (ff_hot), VCE 0.013 points, model_error_pct 0.16 points, lowest VDC 0.8 mV, turn-off 0.08 ns | 0.5 ns |
+| heavy | PCE 0.054 points, VCE 0.015 points, lowest VDC 1.9 mV, turn-off 0.045 ns | 0.5 ns |
+| passive | margin 0.19 mV, lowest VDC 0.19 mV | 0.5 ns |
+| handover | lowest VCTL 0.0015 mV | 0.5 ns |
+| rail | lowest VCTL 16 to 19 mV at 5 V peak and 13 mV at tt and 1.5 V peak, mean VCTL 32 mV at tt and 1.5 V peak, enable 1.2 ns at tt and ff_hot | 0.1 ns |
 
-The same corners took 33 to 37 s with the earlier rectifier, on the same kind of machine while the other five bench runs of a sign-off run shared it. Two probes of 2 us at tt with the earlier rectifier set the extraction and the step:
+The rail's lowest VCTL at 5 V peak is the dip of each pump stroke, which the coarse step does not resolve, and at tt and 1.5 V peak RDY chatters, so the figures follow the step. The rail bench keeps 0.1 ns with the figures of its 0.1 ns run. The bridge's model_error_pct rises from 4.79 to 4.91 points at ss_cold at 0.5 ns, because the simulated PCE falls.
 
-| Netlist | Maximum step | Rate | Mean VDC over the last 0.5 us |
+## Bench lengths
+
+Each bench runs only the cycles that its figures need. Every figure window is the last 20 cycles, and a drift figure compares it with the 20 cycles before. The settled times below were read from the raw waveforms of a 0.5 ns run of the earlier, longer decks, as the change of mean VDC or VCTL between two 20-cycle windows ending at each cycle.
+
+| Bench | Cycles | Settled from | Drift at the end (row) |
 |---|---|---|---|
-| rectifier, capacitance only | 0.1 ns | 10 s per us | 2.8524 V |
-| rectifier, capacitance only | 0.5 ns | 2.4 s per us | 2.8523 V |
-| rectifier, wire resistance too (6401 resistors) | 0.5 ns | 47 s per us | 2.8243 V |
+| bridge, heavy | 55 (was 60) | about 35 cycles, 15 cycles after the enable at 1 us | 0.003 to 0.007 % and 0.0004 to 0.03 % (bridge_settled, at most 0.5 %) |
+| passive | 60 | 50 cycles at tt and ff_hot; at ss_cold VDC still rises | 0.01, 0.58 and 0.0003 % at tt, ss_cold and ff_hot (no row) |
+| rail at 1.5 V peak | 95 (was 108) | 85 cycles at ss_cold, 55 at ff_hot; RDY chatters at tt | 0.40, 0.0001 and 0.00001 % (rail_settled, at most 0.5 %) |
+| rail at 5 V peak | 60 (was 108) | 45 cycles | 0.001 to 0.002 % (rail_settled) |
+| handover | 95 (was 108) | 85 cycles | 0.001 % (handover_settled) |
 
-Wire resistance costs about 20 times the simulation time. The transient benches therefore hold the rectifier extracted with capacitance only. The wiring is held by two rows that are extracted with wire resistance: vdc_esr on the power path and switch_metal_share on each switch. The step can be raised to 0.5 ns with no visible change in VDC, which is the first lever if the budget is exceeded.
+The passive bench's valley at ss_cold is still rising, so its margin there errs low. That corner has the largest margin (272 mV), and ff_hot, which sets the row, is settled.
 
 ## Wire resistance in the benches
 
-The bridge and heavy benches are run at tt on the rectifier extracted with wire resistance once for each change of the power path, outside CI, with `make wire-study`. It writes a copy of `signoff/frontend.toml` in `build/study/` in which the rectifier has `parasitics = "rc"` and runs `signoff sim` on it for both benches. The runs are not a sign-off.
+The bridge and heavy benches are run at tt on the rectifier and control rail extracted with wire resistance once for each change of the power path, outside CI, with `make wire-study`. It writes a copy of `signoff/frontend.toml` in `build/study/` in which the rectifier has `parasitics = "rc"` and runs `signoff sim` on it for both benches. The runs are not a sign-off.
 
 | Power path | Bench | Extraction | PCE | VCE | Mean VDC | Wall time |
 |---|---|---|---|---|---|---|
-| bridge over the array, metal5 feed (`doc/bridge.md`) | bridge | capacitance only | 36.33 % | 71.50 % | 2.860 V | 13.7 s |
+| bridge over the array, metal5 feed (bridge note, Layout) | bridge | capacitance only | 36.33 % | 71.50 % | 2.860 V | 13.7 s |
 | same | bridge | wire resistance, 7428 resistors | 36.23 % | 70.88 % | 2.835 V | 289 s |
 | same | heavy | capacitance only | 60.02 % | 65.63 % | 2.625 V | |
 | same | heavy | wire resistance | 59.09 % | 64.42 % | 2.577 V | 295 s |
@@ -43,8 +65,12 @@ The rows above predate the active diodes. With them, the bridge bench on the rec
 |---|---|---|---|---|---|---|
 | active diodes | bridge | capacitance only (sign-off run) | 80.97 % | 85.60 % | 3.424 V | 4.38 |
 | active diodes | bridge | wire resistance | 80.00 % | 84.33 % | 3.373 V | 5.35 |
+| control rail | bridge | capacitance only (0.1 ns run of Maximum step) | 79.68 % | 85.37 % | 3.415 V | 4.49 |
+| control rail | bridge | wire resistance, 13978 resistors | 78.62 % | 84.02 % | 3.361 V | 5.55 |
+| control rail | heavy | capacitance only (same) | 75.05 % | 71.88 % | 2.875 V | |
+| control rail | heavy | wire resistance | 72.80 % | 69.71 % | 2.789 V | |
 
-The wiring costs 1 point of PCE and 1.3 points of VCE, and the hand analysis, which has no wiring in its path, misses its 5-point band there. The heavy bench with wire resistance was not run, because the first `make wire-study` stopped after the bridge bench's missed row.
+The control-rail rows come from `signoff sim` on the wire-study copy of `signoff/frontend.toml` at tt, 0.1 ns and 60 cycles, with the operating point still in the transient's deck. The bridge run took 1480 s and the heavy run 1324 s, both at once beside other runs on an 8-core machine. The bridge run's post script failed there, because `benches/pce_hand.py` had just gained its `--op` argument, so model_error_pct was worked out from its log by `tests/test_pce_hand.py`, whose case holds it (listed as `misses:pce_hand_model_wire`). The wiring costs 1.1 points of PCE at 1 kOhm and 2.3 points at 0.3 kOhm, and the hand analysis, which has no wiring in its path, misses its 5-point band.
 
 The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in series with C_top throttled the reverse current of the passive bridge. With the series resistance at 0.064 Ohm the wiring now lowers VDC by 25 mV (0.9 %) at 1 kOhm and by 48 mV (1.8 %) at 0.3 kOhm, and PCE by 0.1 and 0.9 points. Most of that is the wiring of the switches themselves (1.66 Ohm for each NMOS and 2.37 Ohm for each PMOS at tt).
 
@@ -52,9 +78,12 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
-| `signoff run signoff/frontend.toml -j 6`, with the control rail (final layout of `doc/control.md`), rail and handover benches, three bridge faults | 8 cores, beside a pytest run | 9 min 16 s | spec 314 s, faults 241 s, drc 128 s; a rail run of 8 us took 117 s at tt with six runs at once |
+| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 15 landing (operating point after the transient, 0.5 ns, shorter benches) | 2 cores (taskset) | CI_TIME | CI_STEPS |
+| `signoff run signoff/frontend.toml -j 6`, issue 15 landing | 8 cores | 6 min 25 s | spec 297 s, drc 181 s, faults 87 s, pex 26 s, lvs 19 s |
+| `.ci/run` on a clean clone of the control rail's landing, run by the review of issue 15 | 2 cores (taskset), the other six busy with simulations | 47 min 54 s | frontend spec 31.5 min (bridge 379 to 607 s a corner, rail 210 to 231 s a run, passive 107 s a run) |
+| `signoff run signoff/frontend.toml -j 6`, with the control rail (final layout of the Control rail note), rail and handover benches, three bridge faults | 8 cores, beside a pytest run | 9 min 16 s | spec 314 s, faults 241 s, drc 128 s; a rail run of 8 us took 117 s at tt with six runs at once |
 | `signoff run signoff/frontend.toml`, with the active diodes and the three bridge faults | 8 cores | not timed | faults 131 s (bridge_tenth_width and cross_gates_pce at three corners, cross_gates_lvs), spec 119 s, drc 111 s |
-| `signoff run signoff/frontend.toml`, with the guard rings of `doc/bridge.md` | 8 cores, beside the primitives run | not timed | drc 108 s, spec 49 s, pex 25 s, lvs 14 s |
+| `signoff run signoff/frontend.toml`, with the guard rings of the bridge note | 8 cores, beside the primitives run | not timed | drc 108 s, spec 49 s, pex 25 s, lvs 14 s |
 | `signoff run signoff/primitives.toml`, same | 8 cores, beside the frontend run | not timed | drc 44 s, spec 6 s |
 | `make injection-study` (6 runs of 4.4 us, three at a time) | 8 cores | 39 s | 15 to 18 s a run |
 | `signoff run signoff/frontend.toml`, power path over the array, before the guard rings | 8 cores | 1 min 29 s | drc 88 s, spec 38 s (bridge, heavy and passive at three corners, esr at three corners) |
@@ -73,24 +102,55 @@ Most of the DRC time is the MIM array, which is checked twice (inside `power_pat
 
 ## Projection of the plan on 2 cores
 
-The projection assumes that the finished front end (comparators, control rail, reference, POR, mode logic and load switch added to the bridge) simulates at 20 s per us, with 7.5 s of library loading per run. The rectifier with its active diodes runs at about 11 s per us, so the projection is kept as a margin and is not lowered. The bridge bench's operating point for the hand analysis and the second copy of the drivers that it measures, which stays in the transient with its supplies at zero, make a bridge run take 73.8 s at tt by itself instead of 49.0 s. The simulated times are the shortest that each bench's figures need, as planned now.
+The table lists every bench of the plan and of the reviews with its runs, as cut now, at the rates measured on the active rectifier and control rail above. A 0.5 ns bench costs 3 s of loading and 8 s per simulated us. The finished front end (doubler switches, reference, mode comparator and divider, POR and load switch beside the rectifier) has more devices and more edges, so a second column takes 12 s per us. The rail bench is counted at its measured 0.1 ns cost, the DC and AC benches at 5 s a run, and a POR run at 4 s. DRC, LVS and PEX are counted at twice the sign-off run's 226 s on 8 cores, with half as much again for the top cell.
 
-| Bench or fault | Runs | Simulated time per run | Projected CPU time |
-|---|---|---|---|
-| bridge | 3 corners | 4.4 us | 5 min |
-| heavy | 3 corners | 4.4 us | 5 min |
-| passive | 3 corners | 4.4 us | 5 min |
-| doubler | 3 corners | 15 us (release, two strobes, settling) | 15 min |
-| quiescent | 3 corners | 1 us | 1 min |
-| startup | 3 corners | 20 us | 20 min |
-| step | 3 corners | 15 us | 15 min |
-| por | 3 corners and 40 samples | 10 us of forced ramps at about 2 s per us | 20 min |
-| model | 5 input peaks at tt | 5 us | 9 min |
-| rail (control rail at 1.5 V and 5 V peak) | 3 corners, 2 peaks | 8 us | 16 min |
-| handover (1.5 V peak, 10 kOhm) | ss_cold | 8 us | 3 min |
-| faults bridge_tenth_width, cross_gates_pce | 3 corners each | 4.4 us | 10 min |
-| fault por_hysteresis_threshold | 3 corners and 40 samples | 10 us | 20 min |
-| faults cross_gates_lvs, por_hysteresis_lvs, model_mode_swap | LVS twice, model once | | 10 min |
-| drc, lvs, pex of every cell | | | 10 min |
+These cuts are chosen:
 
-The total is about 164 CPU minutes, or 82 minutes on 2 cores, which is over the 40-minute budget. At a maximum step of 0.5 ns the simulation rate improves by about four times (measured on the rectifier above). Library loading, DRC and LVS do not improve, so the projection falls to about 57 CPU minutes, or 29 minutes on 2 cores. The step will be raised, bench by bench, once each bench's figures are shown to agree with the 0.1 ns run. No corner, sample or fault is dropped.
+- The 5 V start-up of startup_high is the rail bench's 5 V run, so its rows move to that bench once the rail bench holds the top cell.
+- The loaded start-up of startup_load is the lead-in of the brownout bench, and the five field gaps run one after another in one run a corner, each followed by its restart. The brownout rows then read one figure for each gap.
+- The mode benches end two strobes after the first mode decision (the strobe is the input frequency divided by 32, 2.36 us), and their windows are the last 40 cycles.
+- The quiescent bench is an operating point, and the levels bench a set of DC sweeps.
+- The POR bench holds the POR and reference cells with VDC forced and the coil idle, at a coarse step.
+- The bridge bench's operating point runs after the transient (this landing), and every bench whose figures agree runs at 0.5 ns.
+
+No corner, sample or fault is dropped.
+
+| Bench or fault | Runs | Simulated time per run | CPU minutes at 8 s per us | CPU minutes at 12 s per us |
+|---|---|---|---|---|
+| bridge | 3 corners | 4.06 us | 1.8 | 2.6 |
+| heavy | 3 corners | 4.06 us | 1.8 | 2.6 |
+| passive | 3 corners | 4.42 us | 1.9 | 2.8 |
+| esr | 3 corners | - | 0.2 | 0.2 |
+| rail at 1.5 V peak, 0.1 ns, on the rectifier and rail as now | 3 corners | 7.01 us | 8.8 | 8.8 |
+| rail at 5 V peak, 0.1 ns, which also gives startup_high's rows | 3 corners | 4.42 us | 6.5 | 6.5 |
+| handover | ss_cold | 7.01 us | 1.0 | 1.5 |
+| doubler (release, first decision, two strobes, two windows) | 3 corners | 11 us | 4.5 | 6.8 |
+| doubler_por_high | 3 corners | 11 us | 4.5 | 6.8 |
+| quiescent, as an operating point | 3 corners | - | 0.2 | 0.2 |
+| startup (release, first decision, load on) | 3 corners | 5 us | 2.1 | 3.1 |
+| step, on either half cycle | 3 corners x 2 | 7 us | 5.9 | 8.7 |
+| step_high, on either half cycle | 3 corners x 2 | 10.2 us | 8.5 | 12.5 |
+| brownout, the five gaps in one run a corner, whose lead-in gives startup_load's rows | 3 corners | 32.8 us | 13.3 | 19.8 |
+| por, on the POR and reference cells with VDC forced | 3 corners and 40 samples | - | 2.9 | 2.9 |
+| model, five peaks | tt | 25 us | 3.4 | 5.0 |
+| levels, DC sweeps | 3 corners | - | 0.2 | 0.2 |
+| midrange, four points | 3 corners x 4 | 4.06 us | 7.1 | 10.3 |
+| fault bridge_tenth_width (build, then pce_bridge) | 3 corners | 4.06 us | 2.8 | 3.6 |
+| fault cross_gates_pce (build, then pce_bridge) | 3 corners | 4.06 us | 2.8 | 3.6 |
+| faults cross_gates_lvs and por_hysteresis_lvs | LVS twice | - | 2.0 | 2.0 |
+| fault por_hysteresis_threshold | 3 corners and 40 samples | - | 3.9 | 3.9 |
+| fault model_mode_swap | tt | 25 us | 3.5 | 5.2 |
+| drc, lvs and pex of every cell |  | - | 11.3 | 11.3 |
+| Total | | | 101 | 131 |
+
+
+The plan then projects to about 101 CPU minutes, or 51 minutes on 2 cores, at the measured rate, and to about 131 CPU minutes, or 66 minutes, with the margin for the finished front end. Both are over the 40 minutes of the frontend sign-off. With set-up and build (about 5 minutes), pytest (about 1.5 minutes) and the primitives' run (about 2 minutes), the whole `.ci/run` projects to about 60 minutes at the measured rate and 75 minutes with the margin, against 60.
+
+The benches that are over are brownout (13 to 20 CPU minutes), the rail at 0.1 ns (15 CPU minutes, a sixth of the total), step_high (9 to 13), midrange (7 to 10) and the two doubler benches (9 to 14 together). These remain to be done:
+
+- Run the rail bench at 0.5 ns once the pump of the issue "Control rail at 1.5 V peak" no longer dips between strokes, which would save about 11 CPU minutes, and check its figures against 0.1 ns again.
+- Measure the rate on the first extracted doubler, which replaces the 12 s per us of the second column.
+- Shorten the doubler, step and brownout benches to their figures once the mode logic exists, and hold each with a drift figure.
+- The two faults that rebuild the layout and rerun pce_bridge (about 6 CPU minutes) each spend about a minute on their build, which is the part that a lighter build target could save.
+
+The present frontend sign-off, with the benches that exist, took CI_SPEC on 2 cores in the CI run of this landing (Whole runs).
