@@ -78,7 +78,8 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 15 landing (operating point after the transient, 0.5 ns, shorter benches) | 2 cores (taskset) | CI_TIME | CI_STEPS |
+| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 15 landing (operating point after the transient, 0.5 ns, shorter benches) | 2 cores (taskset), the other six idle | 17 min 33 s | frontend spec 745 s (rail 119 to 182 s a run, bridge 48 to 81 s, heavy 32 to 67 s, passive 26 s), frontend drc 204 s, frontend faults 157 s, pytest 74 s, primitives 107 s |
+| `make characterise` through `signoff sim`, 12 runs at tt, three at a time, issue 15 landing | 8 cores, beside a CI run on two others | 2 min 33 s | 0.5 ns, about 35 s a run |
 | `signoff run signoff/frontend.toml -j 6`, issue 15 landing | 8 cores | 6 min 25 s | spec 297 s, drc 181 s, faults 87 s, pex 26 s, lvs 19 s |
 | `.ci/run` on a clean clone of the control rail's landing, run by the review of issue 15 | 2 cores (taskset), the other six busy with simulations | 47 min 54 s | frontend spec 31.5 min (bridge 379 to 607 s a corner, rail 210 to 231 s a run, passive 107 s a run) |
 | `signoff run signoff/frontend.toml -j 6`, with the control rail (final layout of the Control rail note), rail and handover benches, three bridge faults | 8 cores, beside a pytest run | 9 min 16 s | spec 314 s, faults 241 s, drc 128 s; a rail run of 8 us took 117 s at tt with six runs at once |
@@ -144,7 +145,7 @@ No corner, sample or fault is dropped.
 | Total | | | 101 | 131 |
 
 
-The plan then projects to about 101 CPU minutes, or 51 minutes on 2 cores, at the measured rate, and to about 131 CPU minutes, or 66 minutes, with the margin for the finished front end. Both are over the 40 minutes of the frontend sign-off. With set-up and build (about 5 minutes), pytest (about 1.5 minutes) and the primitives' run (about 2 minutes), the whole `.ci/run` projects to about 60 minutes at the measured rate and 75 minutes with the margin, against 60.
+The plan then projects to about 101 CPU minutes, or 51 minutes on 2 cores, at the measured rate, and to about 131 CPU minutes, or 66 minutes, with the margin for the finished front end. Both are over the 40 minutes of the frontend sign-off. With set-up and build (about 5 minutes), pytest (74 s in the CI run of this landing) and the primitives' run (107 s), the whole `.ci/run` projects to about 60 minutes at the measured rate and 75 minutes with the margin, against 60.
 
 The benches that are over are brownout (13 to 20 CPU minutes), the rail at 0.1 ns (15 CPU minutes, a sixth of the total), step_high (9 to 13), midrange (7 to 10) and the two doubler benches (9 to 14 together). These remain to be done:
 
@@ -153,4 +154,4 @@ The benches that are over are brownout (13 to 20 CPU minutes), the rail at 0.1 n
 - Shorten the doubler, step and brownout benches to their figures once the mode logic exists, and hold each with a drift figure.
 - The two faults that rebuild the layout and rerun pce_bridge (about 6 CPU minutes) each spend about a minute on their build, which is the part that a lighter build target could save.
 
-The present frontend sign-off, with the benches that exist, took CI_SPEC on 2 cores in the CI run of this landing (Whole runs).
+The present frontend sign-off, with the benches that exist, took 19 min 37 s on 2 cores in the CI run of this landing (Whole runs, the sum of its checks' times), 745 s of it in the benches and 157 s in the faults.
