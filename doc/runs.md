@@ -154,4 +154,4 @@ The benches that are over are brownout (13 to 20 CPU minutes), the rail at 0.1 n
 - Shorten the doubler, step and brownout benches to their figures once the mode logic exists, and hold each with a drift figure.
 - The two faults that rebuild the layout and rerun pce_bridge (about 6 CPU minutes) each spend about a minute on their build, which is the part that a lighter build target could save.
 
-The present frontend sign-off, with the benches that exist, took 19 min 37 s on 2 cores in the CI run of this landing (Whole runs, the sum of its checks' times), 745 s of it in the benches and 157 s in the faults.
+The present frontend sign-off, with the benches that exist, ran within the 17 min 33 s of the CI run of this landing on 2 cores (Whole runs). Its checks add up to 19 min 37 s, because some of them run side by side, and 745 s of that is the benches and 157 s the faults.
