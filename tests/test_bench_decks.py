@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+import helpers
 from pewter import design
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,19 +18,9 @@ DECKS = {"bridge": ["rectifier", "control"], "heavy": ["rectifier", "control"], 
          "mim": ["mim_u30_r10_c11_ring_m5"]}
 
 
-def text_of(path, seen=()):
-    """The deck with its project includes read in, as signoff reads it."""
-    lines = []
-    for line in path.read_text().split("\n"):
-        match = re.match(r"""(?i)\s*\.inc\w*\s+['"]?([^'"\s]+)""", line)
-        if match:
-            other = (path.parent / match[1].replace("$ROOT/", str(ROOT) + "/")).resolve()
-            assert other.is_file(), f"{path.name} includes {match[1]}, which is missing"
-            assert other not in seen, f"{path.name} includes {other.name} in a loop"
-            lines += text_of(other, (*seen, path)).split("\n")
-        else:
-            lines.append(line)
-    return "\n".join(lines)
+def text_of(path):
+    """The deck with its project includes read in."""
+    return "\n".join(helpers.deck_with_includes(path))
 
 
 @pytest.mark.parametrize("bench", DECKS)
