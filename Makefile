@@ -20,7 +20,7 @@ PEWTER_SOURCES := $(shell find pewter -name '*.py' -o -name '*.j2')
 XSCHEM_HOME := $(BUILD)/xschem/home
 XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layouts schematics test clean check-kit wire-study injection-study characterise
+.PHONY: all layouts schematics test clean check-kit wire-study injection-study characterise study-config
 
 all: layouts schematics
 
@@ -83,6 +83,14 @@ wire-study: all
 		$(SIGNOFF) sim $(STUDY)/frontend_rc.toml $$bench --corner tt --out $(STUDY)/wire_$$bench || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "wire-study: these benches failed or missed a row:$$failed" >&2; exit 1; fi
+
+# Study benches of doc/studies beside the project's own, for signoff sim, outside CI
+study-config: $(STUDY)/frontend_study.toml
+
+$(STUDY)/frontend_study.toml: signoff/frontend.toml doc/studies/studies.toml
+	mkdir -p $(STUDY)
+	sed -e 's|^include = |name = "frontend"\ninclude = |' signoff/frontend.toml > $@
+	cat doc/studies/studies.toml >> $@
 
 # Hand analysis against the bridge bench over load and input peak, outside CI
 characterise: all

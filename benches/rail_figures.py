@@ -15,7 +15,11 @@ NEVER_US = 1000.0
 # RDY must also pass this level, because below it no enable device is on at ss_cold (NMOS threshold
 # 0.91 V), and both nets start at zero
 ENABLE_FLOOR_V = 1.0
-NAMES = ("vctl_v", "vctl_min_v", "vctl_peak_v", "vctl_drift_pct", "enable_us", "vdc_before_v", "vdc_after_v")
+# A rise of RDY counts only once RDY has fallen this fraction of VCTL below the enable level, so that a slow or
+# noisy edge counts once. Above a 2 V rail the lower level is then 30 % of VCTL, the usual CMOS input-low level.
+RDY_HYSTERESIS = 0.2
+NAMES = ("vctl_v", "vctl_min_v", "vctl_peak_v", "vctl_drift_pct", "enable_us", "rdy_rises", "vdc_before_v",
+         "vdc_after_v")
 
 
 def lowest(time, values, start, stop):
@@ -58,6 +62,25 @@ def enable_time(time, vctl, rdy):
     return float(time[before] + fraction * (time[before + 1] - time[before]))
 
 
+def rdy_rises(vctl, rdy):
+    """How many times RDY rises through the enable level over the run, with hysteresis.
+
+    A rise counts when RDY reaches max(VCTL/2, ENABLE_FLOOR_V) after having been below that level less
+    RDY_HYSTERESIS of VCTL. A run that starts with RDY below the enable level starts ready to count, as
+    enable_time does.
+    """
+    enable = np.maximum(vctl / 2, ENABLE_FLOOR_V)
+    lower = enable - RDY_HYSTERESIS * vctl
+
+    # Mark each sample high, low or in between
+    state = np.where(rdy >= enable, 1, np.where(rdy < lower, -1, 0))
+    state[0] = 1 if rdy[0] >= enable[0] else -1
+
+    # Count the low-to-high steps, skipping the samples in between
+    marked = state[state != 0]
+    return int(np.count_nonzero((marked[:-1] < 0) & (marked[1:] > 0)))
+
+
 def figures(vectors, freq=FREQ, cycles=CYCLES):
     """The figures as a dict, and the notes that go with them."""
     time = vectors["time"]
@@ -96,6 +119,7 @@ def figures(vectors, freq=FREQ, cycles=CYCLES):
         result["enable_us"] = enable * 1e6
         result["vdc_before_v"] = integral(time, vdc, early, enable) / (enable - early)
         result["vdc_after_v"] = lowest(time, vdc, enable + period, stop)
+    result["rdy_rises"] = rdy_rises(vctl, rdy)
 
     for name, value in result.items():
         if not math.isfinite(value):

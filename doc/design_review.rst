@@ -115,21 +115,28 @@ that is not met yet.
      - The VDC detector trips 0.36 to 0.58 V below the drivers-ready level,
        so the bridge stays passive from 3 to 3.5 V peak at ss_cold.
      - high
-     - Both levels from one detector, trip at least 0.1 V above ready. Not
-       built yet (issue Active diodes over the whole input range).
-     - Benches levels and midrange. Open.
+     - Both levels from the same detector circuit, the VDC detector's mirror
+       a third as strong, its pull-up on VDC, with hysteresis (Control rail,
+       Detector levels).
+     - Row levels_order: 0.280, 0.264 and 0.292 V, met. Bench midrange: the
+       active diodes take over at every point from 2.5 to 3.5 V peak.
    * - T2
      - The comparator's output stops at the AC node, so the drivers fail
        when VCTL is far above VDC.
      - high
-     - Fold the output onto a load from VCTL. Not built yet (same issue).
-     - Bench midrange and the minimum-supply study. Open.
+     - The input current mirrored onto a load from VCTL, the bias from VDC
+       (Bridge power stage and storage capacitor, Active diodes).
+     - Row midrange_toff: 2.25 to 3.27 ns at 2.5 V peak, missed and listed;
+       -0.08 to 1.42 ns at 3 and 3.5 V peak. The study forced.sp holds 0.68
+       to 0.91 ns at 2.5 V peak for VCTL 2.4 to 5 V on the schematics.
    * - T3
      - RDY chatters at 1.5 V peak and tt.
      - medium
-     - Latch RDY until EN falls. Not built yet (same issue).
-     - Rail bench, row rail_settled: VCTL moves 0.40 % between the last two
-       windows at tt (0.1 ns run). Missed, listed. rdy_rises is not built.
+     - RDY latched until EN falls, the bias started before the passive drive
+       lets go.
+     - Rows rail_rdy and midrange_rdy: one rise at every point where RDY
+       rises; at 1.5 V peak and ss_cold none (listed). rail_settled met at
+       0.065 % or less.
    * - T4
      - The stopped pump's devices see 5.9 V, and the regulation trip lies
        at 5.31 V at ss_cold.
@@ -160,9 +167,11 @@ that is not met yet.
    * - U3
      - Below the VDC trip VCTL sits 2.0 to 2.2 V above VDC.
      - high
-     - Drivers that work for VCTL up to 5.0 V. Not built yet (issue Active
-       diodes over the whole input range).
-     - Bench midrange at 3 V peak. Open.
+     - Drivers that work for VCTL up to 5.0 V (the fold), and a ready level
+       that tracks the thresholds.
+     - Bench midrange at 3 V peak: VDC above the trip at every corner, PCE
+       74.1 to 75.6 %. At 2.5 V peak and ss_cold the pump runs and PCE is
+       61.80 %, missed and listed.
    * - U4
      - The time budget leaves out the second and third reviews' benches.
      - high

@@ -42,26 +42,45 @@ CONTROL = (
     ("rin", NFET, 3.12, 3, 0.78, 0.1, "off", "rs", "ny", "VSS"),
     ("rim", NFET, 3.12, 3, 0.78, 0.1, "ny", "vs", "VSS", "VSS"),
     ("rk", NFET, 1.04, 1, 16.64, 0.1, "off", "VDC", "VSS", "VSS"),
-    # VDC detector, and VCTL straight from VDC while VDC is high
+    # VDC detector, and VCTL straight from VDC while VDC is high. It runs
+    # from VDC alone, so that its trip does not move with VCTL, and its mirror
+    # is weaker than the ready detector's, so that it trips above the ready
+    # level. Once it trips, vh lets go, for hysteresis.
     ("v1", PFET, 2.05, 1, 2.05, 0.1, "vd", "vd", "VDC", "VDC"),
     ("vl", NFET, 1.04, 1, 20, 0.1, "vd", "vd", "VSS", "VSS"),
-    ("vn", NFET, 2.08, 2, 1.04, 0.1, "vs", "vd", "VSS", "VSS"),
-    ("vp", PFET, 1.04, 1, 20, 0.1, "vs", "VSS", "VCTL", "VCTL"),
-    ("vc", PFET, 4, 1, 4, 0.1, "VCTL", "vs", "VCTL", "VCTL"),
-    ("mv", PFET, 40, 8, 0.5, 1, "VCTL", "vs", "VDC", "VCTL"),
-    # drivers-ready detector
+    ("vn", NFET, 2.08, 2, 3, 0.1, "vq", "vd", "VSS", "VSS"),
+    ("vp", PFET, 1.04, 1, 20, 0.1, "vq", "VSS", "VDC", "VDC"),
+    ("vh", PFET, 1.04, 1, 20, 0.1, "vq", "vqb", "VDC", "VDC"),
+    ("vc", PFET, 4, 1, 4, 0.1, "VDC", "vq", "VDC", "VDC"),
+    ("mv", PFET, 40, 8, 0.5, 1, "VCTL", "vq", "VDC", "VCTL"),
+    # VDC detector's output on VCTL, through a level shifter that no VCTL moves
+    ("vip", PFET, 2.08, 2, 1.04, 0.1, "vqn", "vq", "VDC", "VDC"),
+    ("vin", NFET, 2.08, 2, 1.04, 0.1, "vqn", "vq", "VSS", "VSS"),
+    ("vx", NFET, 2.08, 2, 1.04, 0.1, "vqb", "vq", "VSS", "VSS"),
+    ("vz", NFET, 2.08, 2, 1.04, 0.1, "vs", "vqn", "VSS", "VSS"),
+    ("vy", PFET, 1.04, 1, 4, 0.1, "vqb", "vs", "VCTL", "VCTL"),
+    ("vw", PFET, 1.04, 1, 4, 0.1, "vs", "vqb", "VCTL", "VCTL"),
+    ("vt", PFET, 4, 1, 4, 0.1, "VCTL", "vs", "VCTL", "VCTL"),
+    # drivers-ready detector, the same as the VDC detector on VCTL
     ("d1", PFET, 2.05, 1, 2.05, 0.1, "dd", "dd", "VCTL", "VCTL"),
-    ("dl", NFET, 1.04, 1, 20, 0.1, "dd", "VCTL", "VSS", "VSS"),
-    ("dn", NFET, 2.08, 2, 1.04, 0.1, "ds", "dd", "VSS", "VSS"),
-    ("dp", PFET, 1.04, 1, 2.08, 0.1, "ds", "dd", "VCTL", "VCTL"),
+    ("dl", NFET, 1.04, 1, 20, 0.1, "dd", "dd", "VSS", "VSS"),
+    ("dn", NFET, 2.08, 2, 1.04, 0.1, "ds", "dd", "dv", "VSS"),
+    # The comparators take their bias from VDC, so the ready level also waits
+    # for VDC to pass a PMOS threshold by a margin.
+    ("um", PFET, 3.12, 3, 1.04, 0.1, "vm", "VSS", "VDC", "VDC"),
+    ("un", NFET, 1.04, 1, 20, 0.1, "vm", "VCTL", "VSS", "VSS"),
+    ("dm", NFET, 2.08, 2, 1.04, 0.1, "dv", "vm", "VSS", "VSS"),
+    ("dp", PFET, 1.04, 1, 20, 0.1, "ds", "VSS", "VCTL", "VCTL"),
     ("dc", PFET, 4, 1, 4, 0.1, "VCTL", "ds", "VCTL", "VCTL"),
-    ("dh", PFET, 1.04, 1, 20, 0.1, "dd", "ds", "VCTL", "VCTL"),
-    # ready output, gated by EN
+    ("gk", NFET, 1.04, 1, 16.64, 0.1, "dsb", "VCTL", "VSS", "VSS"),
+    # ready output, set by the detector and held until EN falls
     ("gip", PFET, 3.12, 3, 0.78, 0.1, "dsb", "ds", "VCTL", "VCTL"),
     ("gin", NFET, 3.12, 3, 0.78, 0.1, "dsb", "ds", "VSS", "VSS"),
-    ("gp1", PFET, 3.12, 3, 0.78, 0.1, "nr", "dsb", "VCTL", "VCTL"),
+    ("gp1", PFET, 3.12, 3, 0.78, 0.1, "nq", "dsb", "VCTL", "VCTL"),
+    ("gp3", PFET, 3.12, 3, 0.78, 0.1, "nr", "RDY", "nq", "VCTL"),
     ("gp2", PFET, 3.12, 3, 0.78, 0.1, "nr", "EN", "VCTL", "VCTL"),
     ("gn1", NFET, 3.12, 3, 0.78, 0.1, "nr", "dsb", "nx", "VSS"),
+    ("gn3", NFET, 3.12, 3, 0.78, 0.1, "nr", "RDY", "nx", "VSS"),
     ("gn2", NFET, 3.12, 3, 0.78, 0.1, "nx", "EN", "VSS", "VSS"),
     ("gc", PFET, 4, 1, 4, 0.1, "VCTL", "nr", "VCTL", "VCTL"),
     ("op", PFET, 8, 4, 0.5, 0.5, "RDY", "nr", "VCTL", "VCTL"),

@@ -96,8 +96,10 @@ def test_drivers_hold_two_active_diodes():
     lines = drivers.devices()
     print(f"{len(lines)} devices in {drivers.name}")
     assert len(lines) == 2 * len(ACTIVE_DIODE)
-    gates = {line.split()[2] for line in lines if line.split()[0] in ("Xa1ep", "Xa1en", "Xa2ep", "Xa2en")}
-    assert gates == {"a1_enb", "a2_enb", "EN"}
+    gate = {line.split()[0]: line.split()[2] for line in lines}
+    assert [gate[f"Xa1{name}"] for name in ("mb1", "gpb", "gnb", "hpa", "hnb")] == ["a1_enb", "a1_ed", "a1_ed", "a1_edb",
+                                                                                   "a1_edb"]
+    assert gate["Xa2mb1"] == "a2_enb"
 
 
 # Rectifier
@@ -143,5 +145,5 @@ def test_fault_patch_applies_and_says_so(patch, tmp_path):
 def test_switching_width_sums_the_gain_stages_and_driver():
     from pewter.drivers import NFET, PFET, switching_width
     print(f"switching gates: {switching_width(PFET)} um PMOS, {switching_width(NFET)} um NMOS")
-    assert switching_width(PFET) == pytest.approx(4.4 + 16 + 60)
-    assert switching_width(NFET) == pytest.approx(4.4 + 8 + 20)
+    assert switching_width(PFET) == pytest.approx(2.08 + 4.4 + 8 + 16 + 40)
+    assert switching_width(NFET) == pytest.approx(4.4 + 4.4 + 8 + 4.4 + 10)

@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,10 +10,12 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from pewter.analysis.pce import Devices, Gate, Operating, predict
+import helpers
+from pewter.analysis.pce import Devices, Gate, Operating, SupplyTable, predict
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "pce_hand.py"
+pce_hand = helpers.load_module(SCRIPT)
 CASES = ROOT / "tests" / "cases"
 FREQ = 13.56e6
 
@@ -101,7 +104,8 @@ def test_bad_operating_point(name, value):
         Operating(**values)
 
 
-@pytest.mark.parametrize("name, value", [("ron_n", -1), ("sink", None), ("gate_p", 0.3e-12)])
+@pytest.mark.parametrize("name, value", [("ron_n", -1), ("sink", None), ("gate_p", 0.3e-12), ("quiescent", "x"),
+                                         ("wiring_n", -1), ("wiring_p", float("inf"))])
 def test_bad_devices(name, value):
     with pytest.raises(ValueError, match=name):
         lossless(**{name: value})
@@ -119,15 +123,94 @@ def test_path_without_resistance_is_refused():
         lossless(ron_n=0, ron_p=0, source=0)
 
 
+# Supply current over VDC
+
+def test_supply_interpolated_between_two_points():
+    # 3.4 V lies 0.15 / 0.25 = 0.6 of the way from 3.25 V to 3.5 V:
+    #   280.10373637 + 0.6 * (340.64392871 - 280.10373637) = 316.42785177 uA
+    table = SupplyTable(voltages=(3.0, 3.25, 3.5, 3.75),
+                        currents=(224.87983419e-6, 280.10373637e-6, 340.64392871e-6, 408.88007969e-6))
+    current = table.at(3.4)
+    print(f"supply at 3.4 V: {current * 1e6:.8f} uA, 316.42785177 uA by hand")
+    assert current == pytest.approx(316.42785177e-6, abs=1e-12)
+    assert table.at(3.0) == pytest.approx(224.87983419e-6, abs=1e-15)
+    assert table.at(3.75) == pytest.approx(408.88007969e-6, abs=1e-15)
+
+
+def test_supply_at_the_model_vdc_by_hand_iteration():
+    # The hand-worked point above settles at 3.51516 V whatever the lost current, because the storage
+    # carries the load alone. Iterating by hand from 3.3 V on a table of 200 uA at 3.25 V and 400 uA at 3.75 V:
+    #   3.3 V gives 200 + (0.05 / 0.5) * 200 = 220 uA, and the model then settles at 3.51516 V
+    #   3.51516 V gives 200 + (0.26516 / 0.5) * 200 = 306.064 uA, and the model settles at 3.51516 V again
+    table = SupplyTable(voltages=(3.25, 3.75), currents=(200e-6, 400e-6))
+    prediction = predict(Operating(4, FREQ, 1000, 1e-6), lossless(quiescent=table))
+    print(f"settled at {prediction.vdc:.5f} V with {prediction.quiescent * 1e6:.3f} uA, "
+          f"306.064 uA at 3.51516 V by hand")
+    assert prediction.vdc == pytest.approx(HAND_VDC, abs=0.001)
+    assert prediction.quiescent == pytest.approx(306.064e-6, abs=0.5e-6)
+    assert prediction.quiescent == pytest.approx(table.at(prediction.vdc), rel=1e-12)
+    assert prediction.iloss == pytest.approx(prediction.quiescent, rel=1e-12)
+
+
+@pytest.mark.parametrize("voltages", [(1.0, 3.0), (3.6, 5.0)])
+def test_vdc_outside_the_table_fails(voltages):
+    table = SupplyTable(voltages=voltages, currents=(100e-6, 200e-6))
+    print(f"the model settles at {HAND_VDC} V, outside a table of {voltages[0]} to {voltages[1]} V")
+    with pytest.raises(ValueError, match="outside the supply table"):
+        predict(Operating(4, FREQ, 1000, 1e-6), lossless(quiescent=table))
+
+
+@pytest.mark.parametrize("voltages, currents, words", [
+    ((1.0, 2.0, 1.5), (1e-6, 2e-6, 3e-6), "must rise"),
+    ((1.0, 2.0, 2.0), (1e-6, 2e-6, 3e-6), "must rise"),
+    ((3.3,), (159e-6,), "at least two points"),
+    ((1.0, 2.0), (1e-6,), "2 voltages but 1 currents"),
+    ((1.0, float("nan")), (1e-6, 2e-6), "voltage 1 must be finite"),
+    ((1.0, 2.0), (1e-6, -2e-6), "current 1"),
+    ((1.0, 2.0), (1e-6, "2"), "current 1 must be a number"),
+])
+def test_bad_supply_table(voltages, currents, words):
+    print(f"supply table {voltages} V, {currents} A")
+    with pytest.raises(ValueError, match=words):
+        SupplyTable(voltages=voltages, currents=currents)
+
+
+# Wiring in the conduction path
+
+def test_wiring_by_hand():
+    # 1 Ohm on the NMOS and 2 Ohm on the PMOS take the hand-worked path from 29 Ohm to 32 Ohm. With 32 Ohm
+    #   2 * 4 * cos(a) - V * (pi - 2a) = pi * 32 * V / 1000, V = 4 sin(a)
+    # gives a = 1.05792 rad and V = 3.48534 V, Pout = V^2 / 1000 = 12.1476 mW and
+    #   Pcond = [16 ((pi - 2a)/2 + sin(2a)/2) - 16 V cos(a) + V^2 (pi - 2a)] / (32 pi) = 1.43230 mW,
+    # so PCE = 12.1476 / (12.1476 + 1.43230) = 89.453 %, 0.625 points under the 90.078 % without wiring.
+    bare = predict(Operating(4, FREQ, 1000, 1e-6), lossless())
+    wired = predict(Operating(4, FREQ, 1000, 1e-6), lossless(wiring_n=1.0, wiring_p=2.0))
+    print(f"{bare.pce:.4f} % at {bare.vdc:.5f} V without wiring, {wired.pce:.4f} % at {wired.vdc:.5f} V with 3 Ohm")
+    assert lossless(wiring_n=1.0, wiring_p=2.0).path == pytest.approx(32.0)
+    assert wired.vdc == pytest.approx(3.48534, abs=0.001)
+    assert wired.pce == pytest.approx(89.453, abs=0.1)
+    assert bare.pce - wired.pce == pytest.approx(90.078 - 89.453, abs=0.02)
+
+
 # Post script
 
 # Figures that the transient prints; the operating point prints the others
 TRANSIENT = ("hand_peak_v", "hand_load_ohm", "hand_freq_hz", "hand_source_ohm", "pce_pct")
 
 
+def flat_table(case):
+    """The recorded runs measured the supply current at 3.3 V only, so this table holds that current at every
+    point of the sweep."""
+    current = json.loads((CASES / case).read_text())["hand_quiescent_ua"]
+    return {pce_hand.supply_name(volt): current for volt in pce_hand.SUPPLY_VOLTAGES}
+
+
 def log_texts(case="pce_hand_log.json", **changes):
-    """The transient's and the operating point's logs of a recorded bridge run, with changes."""
+    """The transient's and the operating point's logs of a recorded bridge run, with a flat supply table and
+    changes."""
     figures = json.loads((CASES / case).read_text())
+    figures.pop("hand_quiescent_ua")
+    figures.update(flat_table(case))
     figures.update(changes)
     lines = {True: [], False: []}
     for name, value in figures.items():
@@ -136,37 +219,130 @@ def log_texts(case="pce_hand_log.json", **changes):
     return "\n".join(lines[True]) + "\n", "\n".join(lines[False]) + "\n"
 
 
-def cli(tmp_path, texts):
+def cli(tmp_path, texts, corner="ff_hot", env=None):
+    """Run the post script on two logs. pce_hand_log.json is of a run at ff_hot."""
     paths = tmp_path / "run.log", tmp_path / "op.log"
     for path, text in zip(paths, texts):
         if text is not None:
             path.write_text(text)
-    done = subprocess.run([sys.executable, str(SCRIPT), "--log", str(paths[0]), "--op", str(paths[1])],
-                          capture_output=True, text=True, timeout=120)
-    print(f"  pce_hand.py -> exit {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
+    command = [sys.executable, str(SCRIPT), "--log", str(paths[0]), "--op", str(paths[1])]
+    if corner is not None:
+        command += ["--corner", corner]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120, env=env)
+    print(f"  pce_hand.py at {corner} -> exit {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
     return done
+
+
+def printed(done):
+    return {name: float(value) for name, value in (line.split(" = ") for line in done.stdout.strip().split("\n"))}
 
 
 def test_recorded_log_gives_the_error(tmp_path):
     done = cli(tmp_path, log_texts())
     assert done.returncode == 0
-    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
+    figures = printed(done)
     simulated = json.loads((CASES / "pce_hand_log.json").read_text())["pce_pct"]
-    assert float(figures["model_error_pct"]) == pytest.approx(abs(float(figures["model_pce_pct"]) - simulated),
-                                                              abs=1e-3)
+    assert figures["model_error_pct"] == pytest.approx(abs(figures["model_pce_pct"] - simulated), abs=1e-3)
+
+
+def test_supply_taken_from_the_table_at_the_model_vdc(tmp_path):
+    # A table rising 100 uA a volt from 300 uA at 1 V: at the printed VDC the supply is 300 + 100 (VDC - 1) uA
+    table = {pce_hand.supply_name(volt): 300 + 100 * (volt - 1) for volt in pce_hand.SUPPLY_VOLTAGES}
+    figures = printed(cli(tmp_path, log_texts(**table)))
+    expected = 300 + 100 * (figures["model_vdc_v"] - 1)
+    print(f"supply {figures['model_quiescent_ua']} uA at {figures['model_vdc_v']} V, {expected:.2f} uA by hand")
+    assert figures["model_quiescent_ua"] == pytest.approx(expected, abs=0.02)
+
+
+@pytest.mark.parametrize("corner, wire_n, wire_p", [("tt", 1.692, 2.385), ("ss_cold", 2.553, 3.018),
+                                                    ("ff_hot", 1.108, 1.785)])
+def test_wiring_at_the_corner(corner, wire_n, wire_p):
+    # The hand figures of Wiring at the corners in doc/bridge.md, from the parts in pewter/analysis/switch_wiring.json
+    wires = pce_hand.switch_wiring(corner)
+    print(f"{corner}: {wires['n']:.4f} and {wires['p']:.4f} Ohm, {wire_n} and {wire_p} Ohm by hand")
+    assert wires["n"] == pytest.approx(wire_n, abs=0.001)
+    assert wires["p"] == pytest.approx(wire_p, abs=0.001)
 
 
 @pytest.mark.parametrize("changes, words", [
     ({"hand_ron_n_ohm": None}, "0 values of hand_ron_n_ohm"),
     ({"hand_sink_ua": "abc"}, "not a number"),
-    ({"hand_quiescent_ua": "nan"}, "not finite"),
+    ({"hand_quiescent_ua_v3p50": "nan"}, "not finite"),
     ({"hand_ron_p_ohm": -3}, "ron_p"),
     ({"hand_vth_p_v": None}, "0 values of hand_vth_p_v"),
+    ({"hand_quiescent_ua_v2p50": None}, "0 values of hand_quiescent_ua_v2p50"),
+    ({"hand_quiescent_ua_v4p00": "1.2.3"}, "not a number"),
+    ({"hand_quiescent_ua_v4p00": -5}, "current 12"),
+    ({"hand_quiescent_ua_v2p60": 100}, "hand_quiescent_ua_v2p60 is no point of the supply table"),
+    ({"hand_quiescent_ua_v5p25": 100}, "hand_quiescent_ua_v5p25 is no point of the supply table"),
 ])
 def test_missing_or_garbled_figures_fail(tmp_path, changes, words):
     done = cli(tmp_path, log_texts(**changes))
     assert done.returncode != 0 and words in done.stderr
     assert "model_error_pct" not in done.stdout
+
+
+def test_repeated_supply_point_fails(tmp_path):
+    texts = list(log_texts())
+    texts[1] += "hand_quiescent_ua_v3p25 = 150\n"
+    done = cli(tmp_path, texts)
+    assert done.returncode != 0 and "2 values of hand_quiescent_ua_v3p25" in done.stderr
+
+
+def test_vdc_past_the_table_fails(tmp_path):
+    # 6 V peak into 1 kOhm settles near 5.3 V, above the table's 5 V
+    done = cli(tmp_path, log_texts(hand_peak_v=6.0))
+    assert done.returncode != 0 and "outside the supply table" in done.stderr
+    assert "model_error_pct" not in done.stdout
+
+
+def test_missing_corner_fails(tmp_path):
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_CORNER"}
+    done = cli(tmp_path, log_texts(), corner=None, env=env)
+    assert done.returncode != 0 and "corner must be given" in done.stderr
+    done = cli(tmp_path, log_texts(), corner="nocorner")
+    assert done.returncode != 0 and "no corner 'nocorner'" in done.stderr
+
+
+def test_corner_from_signoff(tmp_path):
+    env = os.environ | {"SIGNOFF_CORNER": "ss_cold"}
+    figures = printed(cli(tmp_path, log_texts(), corner=None, env=env))
+    assert figures["model_wire_n_ohm"] == pytest.approx(2.553, abs=0.001)
+    assert figures["model_wire_p_ohm"] == pytest.approx(3.018, abs=0.001)
+
+
+def test_missing_kit_fails(tmp_path):
+    print("PDK_ROOT names an empty folder, so the wiring's kit parameters cannot be read")
+    env = os.environ | {"PDK_ROOT": str(tmp_path)}
+    done = cli(tmp_path, log_texts(), env=env)
+    assert done.returncode != 0 and "not found under" in done.stderr
+    assert "model_wire_n_ohm" not in done.stdout
+
+
+def test_missing_wiring_record_fails(tmp_path):
+    with pytest.raises(pce_hand.LogError, match="cannot read the switches' wiring parts"):
+        pce_hand.switch_wiring("tt", record=tmp_path / "none.json")
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps({"switches": {"switch_n_w100_l0p5_f10_i25_s": {"parts_ohm": {"met1": 1.0}}}}))
+    with pytest.raises(pce_hand.UnknownSwitch, match="no wiring parts for the drawn switch"):
+        pce_hand.switch_wiring("tt", record=other)
+
+
+def test_other_switches_leave_the_model_out(tmp_path, monkeypatch, capsys):
+    print("a layout whose switches the wiring record does not hold, as under a planted fault")
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps({"switches": {"switch_n_w100_l0p5_f10_i25_s": {"parts_ohm": {"met1": 1.0}}}}))
+    recorded = pce_hand.switch_wiring
+    monkeypatch.setattr(pce_hand, "switch_wiring", lambda corner: recorded(corner, record=other))
+    paths = tmp_path / "run.log", tmp_path / "op.log"
+    for path, text in zip(paths, log_texts()):
+        path.write_text(text)
+    code = pce_hand.main(["--log", str(paths[0]), "--op", str(paths[1]), "--corner", "ff_hot"])
+    out, err = capsys.readouterr()
+    print(f"  exit {code}: {err.strip()}")
+    assert code == 0
+    assert "model_" not in out
+    assert "left out" in err
 
 
 @pytest.mark.parametrize("missing", [0, 1])
@@ -195,12 +371,29 @@ def test_bench_devices_match_the_layout_library():
         assert f"w={switch.w:g} l={switch.l:g} nf={switch.fingers}" in line
 
 
-@pytest.mark.miss("pce_hand_model_wire")
 def test_wire_resistance_run_within_the_band(tmp_path):
-    # The recorded run holds the rectifier extracted with wire resistance, whose
-    # switches' wiring the model's path leaves out
-    done = cli(tmp_path, log_texts("pce_hand_wire_log.json"))
+    # The recorded run holds the rectifier extracted with wire resistance at tt.
+    # It measured the supply current at 3.3 V only, so the case feeds that
+    # current flat over the table, and the model adds the switches' wiring at tt.
+    done = cli(tmp_path, log_texts("pce_hand_wire_log.json"), corner="tt")
     assert done.returncode == 0
-    figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
-    print(f"model_error_pct {figures['model_error_pct']} points against the 5-point band")
-    assert float(figures["model_error_pct"]) <= 5
+    figures = printed(done)
+    print(f"model_error_pct {figures['model_error_pct']} points against the 5-point band, "
+          f"wiring {figures['model_wire_n_ohm']} and {figures['model_wire_p_ohm']} Ohm")
+    assert (figures["model_wire_n_ohm"], figures["model_wire_p_ohm"]) == pytest.approx((1.692, 2.385), abs=1e-4)
+    assert figures["model_error_pct"] <= 5
+
+
+@pytest.mark.miss("pce_hand_model_3v")
+@pytest.mark.parametrize("load", ["300", "500"])
+def test_heavy_load_at_3v_within_the_band(tmp_path, load):
+    # Recorded logs of make characterise at tt, 3 V peak, with the full supply table
+    figures = json.loads((CASES / "pce_hand_3v_logs.json").read_text())["runs"][load]
+    lines = {True: [], False: []}
+    for name, value in figures.items():
+        lines[name in TRANSIENT].append(f"{name} = {value}")
+    done = cli(tmp_path, ("\n".join(lines[True]) + "\n", "\n".join(lines[False]) + "\n"), corner="tt")
+    assert done.returncode == 0
+    error = printed(done)["model_error_pct"]
+    print(f"3 V peak into {load} Ohm: model_error_pct {error} points against the 5-point band")
+    assert error <= 5

@@ -45,6 +45,12 @@ def ramp(time, start=ENABLE, rise=RISE):
     return np.clip((time - start) / rise, 0, 1)
 
 
+def chatter(time, vctl, rises=(1.0e-6, 1.8e-6, 2.6e-6), falls=(1.4e-6, 2.2e-6)):
+    """RDY following VCTL, dropping to ground at each fall and back up at the next rise."""
+    gate = sum(ramp(time, start) for start in rises) - sum(ramp(time, start) for start in falls)
+    return vctl * gate
+
+
 def vectors(time, vctl=None, rdy=None, vdc=None, drop=()):
     """A run with ngspice's names; RDY follows VCTL up from 1 us unless given."""
     vctl = rail(time) if vctl is None else vctl
@@ -199,6 +205,17 @@ def test_drift_of_a_ramp_either_way(slope):
     hand = 100 * abs(slope) * WINDOW / (3.0 - slope * WINDOW / 2)
     print(f"slope {slope:g} V/s: vctl_drift_pct {result['vctl_drift_pct']:.6f}, by hand {hand:.6f}", flush=True)
     assert result["vctl_drift_pct"] == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize("shape, expected", [("single", 1), ("chatter", 3)])
+def test_rdy_rises_printed(tmp_path, shape, expected):
+    time = grid()
+    vctl = rail(time)
+    rdy = chatter(time, vctl) if shape == "chatter" else None
+    figures = printed(cli(write_raw(tmp_path / "run.raw", vectors(time, vctl, rdy))))
+    print(f"{shape}: rdy_rises {figures['rdy_rises']}, enable {figures['enable_us']} us", flush=True)
+    assert figures["rdy_rises"] == expected
+    assert figures["enable_us"] == pytest.approx((ENABLE + RISE / 2) * 1e6, abs=STEP * 1e6)
 
 
 def test_missing_file(tmp_path):

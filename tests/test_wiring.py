@@ -12,8 +12,7 @@ import pytest
 from pewter.analysis import wiring
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-RECORD = json.loads((CASES / "switch_wiring.json").read_text())
+RECORD = json.loads((ROOT / "pewter" / "analysis" / "switch_wiring.json").read_text())
 SWITCHES = RECORD["switches"]
 
 

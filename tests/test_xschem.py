@@ -274,8 +274,8 @@ def test_table_driven_schematic_with_a_changed_width_differs(tmp_path):
     table, origin, per_row = from_tables.SCHEMATICS["active_diode.sch"]
     path = tmp_path / "active_diode.sch"
     text = (SCHEMATICS / "active_diode.sch").read_text()
-    path.write_text(text.replace("name=MDP\nL=0.5\nW=60", "name=MDP\nL=0.5\nW=6", 1))
-    print("MDP drawn at 6 um against the table's 60 um", flush=True)
+    path.write_text(text.replace("name=MDP\nL=0.5\nW=40", "name=MDP\nL=0.5\nW=4", 1))
+    print("MDP drawn at 4 um against the table's 40 um", flush=True)
     assert path.read_text() != text
     assert from_tables.written(path, table, origin, per_row) == text
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Control rail devices: the charge pump over VDC, the OR device, and the regulation and drivers-ready detectors} 40 -680 0 0 0.4 0.4 {}
+T {Control rail devices: the charge pump over VDC, the OR device, the regulation, VDC and drivers-ready detectors, and the RDY latch} 40 -680 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 80 -600 0 0 {name=p1 lab=VDC}
 C {devices/iopin.sym} 80 -570 0 0 {name=p2 lab=VCTL}
 C {devices/iopin.sym} 80 -540 0 0 {name=p3 lab=VSS}
@@ -266,14 +266,14 @@ C {devices/lab_pin.sym} 1140 60 0 0 {name=l82 lab=vd}
 C {devices/lab_pin.sym} 1180 90 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 1180 60 0 1 {name=l84 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 60 0 0 {name=MVN
-L=1.04
+L=3
 W=2.08
 nf=2
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 30 0 1 {name=l85 lab=vs}
+C {devices/lab_pin.sym} 1380 30 0 1 {name=l85 lab=vq}
 C {devices/lab_pin.sym} 1340 60 0 0 {name=l86 lab=vd}
 C {devices/lab_pin.sym} 1380 90 0 1 {name=l87 lab=VSS}
 C {devices/lab_pin.sym} 1380 60 0 1 {name=l88 lab=VSS}
@@ -285,11 +285,23 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 30 0 1 {name=l89 lab=VCTL}
+C {devices/lab_pin.sym} 1580 30 0 1 {name=l89 lab=VDC}
 C {devices/lab_pin.sym} 1540 60 0 0 {name=l90 lab=VSS}
-C {devices/lab_pin.sym} 1580 90 0 1 {name=l91 lab=vs}
-C {devices/lab_pin.sym} 1580 60 0 1 {name=l92 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 60 0 0 {name=MVC
+C {devices/lab_pin.sym} 1580 90 0 1 {name=l91 lab=vq}
+C {devices/lab_pin.sym} 1580 60 0 1 {name=l92 lab=VDC}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 60 0 0 {name=MVH
+L=20
+W=1.04
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 30 0 1 {name=l93 lab=VDC}
+C {devices/lab_pin.sym} 1740 60 0 0 {name=l94 lab=vqb}
+C {devices/lab_pin.sym} 1780 90 0 1 {name=l95 lab=vq}
+C {devices/lab_pin.sym} 1780 60 0 1 {name=l96 lab=VDC}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 260 0 0 {name=MVC
 L=4
 W=4
 nf=1
@@ -297,11 +309,11 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 30 0 1 {name=l93 lab=VCTL}
-C {devices/lab_pin.sym} 1740 60 0 0 {name=l94 lab=vs}
-C {devices/lab_pin.sym} 1780 90 0 1 {name=l95 lab=VCTL}
-C {devices/lab_pin.sym} 1780 60 0 1 {name=l96 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 260 0 0 {name=MMV
+C {devices/lab_pin.sym} 380 230 0 1 {name=l97 lab=VDC}
+C {devices/lab_pin.sym} 340 260 0 0 {name=l98 lab=vq}
+C {devices/lab_pin.sym} 380 290 0 1 {name=l99 lab=VDC}
+C {devices/lab_pin.sym} 380 260 0 1 {name=l100 lab=VDC}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 260 0 0 {name=MMV
 L=0.5
 W=40
 nf=8
@@ -309,35 +321,23 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 230 0 1 {name=l97 lab=VDC}
-C {devices/lab_pin.sym} 340 260 0 0 {name=l98 lab=vs}
-C {devices/lab_pin.sym} 380 290 0 1 {name=l99 lab=VCTL}
-C {devices/lab_pin.sym} 380 260 0 1 {name=l100 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 260 0 0 {name=MD1
-L=2.05
-W=2.05
-nf=1
+C {devices/lab_pin.sym} 580 230 0 1 {name=l101 lab=VDC}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l102 lab=vq}
+C {devices/lab_pin.sym} 580 290 0 1 {name=l103 lab=VCTL}
+C {devices/lab_pin.sym} 580 260 0 1 {name=l104 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 260 0 0 {name=MVIP
+L=1.04
+W=2.08
+nf=2
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 230 0 1 {name=l101 lab=VCTL}
-C {devices/lab_pin.sym} 540 260 0 0 {name=l102 lab=dd}
-C {devices/lab_pin.sym} 580 290 0 1 {name=l103 lab=dd}
-C {devices/lab_pin.sym} 580 260 0 1 {name=l104 lab=VCTL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 260 0 0 {name=MDL
-L=20
-W=1.04
-nf=1
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 230 0 1 {name=l105 lab=dd}
-C {devices/lab_pin.sym} 740 260 0 0 {name=l106 lab=VCTL}
-C {devices/lab_pin.sym} 780 290 0 1 {name=l107 lab=VSS}
-C {devices/lab_pin.sym} 780 260 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 260 0 0 {name=MDN
+C {devices/lab_pin.sym} 780 230 0 1 {name=l105 lab=VDC}
+C {devices/lab_pin.sym} 740 260 0 0 {name=l106 lab=vq}
+C {devices/lab_pin.sym} 780 290 0 1 {name=l107 lab=vqn}
+C {devices/lab_pin.sym} 780 260 0 1 {name=l108 lab=VDC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 260 0 0 {name=MVIN
 L=1.04
 W=2.08
 nf=2
@@ -345,36 +345,36 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 230 0 1 {name=l109 lab=ds}
-C {devices/lab_pin.sym} 940 260 0 0 {name=l110 lab=dd}
+C {devices/lab_pin.sym} 980 230 0 1 {name=l109 lab=vqn}
+C {devices/lab_pin.sym} 940 260 0 0 {name=l110 lab=vq}
 C {devices/lab_pin.sym} 980 290 0 1 {name=l111 lab=VSS}
 C {devices/lab_pin.sym} 980 260 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 260 0 0 {name=MDP
-L=2.08
-W=1.04
-nf=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 260 0 0 {name=MVX
+L=1.04
+W=2.08
+nf=2
 mult=1
-model=pfet_g5v0d10v5
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 230 0 1 {name=l113 lab=VCTL}
-C {devices/lab_pin.sym} 1140 260 0 0 {name=l114 lab=dd}
-C {devices/lab_pin.sym} 1180 290 0 1 {name=l115 lab=ds}
-C {devices/lab_pin.sym} 1180 260 0 1 {name=l116 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 260 0 0 {name=MDC
+C {devices/lab_pin.sym} 1180 230 0 1 {name=l113 lab=vqb}
+C {devices/lab_pin.sym} 1140 260 0 0 {name=l114 lab=vq}
+C {devices/lab_pin.sym} 1180 290 0 1 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 1180 260 0 1 {name=l116 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 260 0 0 {name=MVZ
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 230 0 1 {name=l117 lab=vs}
+C {devices/lab_pin.sym} 1340 260 0 0 {name=l118 lab=vqn}
+C {devices/lab_pin.sym} 1380 290 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 1380 260 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 260 0 0 {name=MVY
 L=4
-W=4
-nf=1
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 230 0 1 {name=l117 lab=VCTL}
-C {devices/lab_pin.sym} 1340 260 0 0 {name=l118 lab=ds}
-C {devices/lab_pin.sym} 1380 290 0 1 {name=l119 lab=VCTL}
-C {devices/lab_pin.sym} 1380 260 0 1 {name=l120 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 260 0 0 {name=MDH
-L=20
 W=1.04
 nf=1
 mult=1
@@ -382,82 +382,22 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l121 lab=VCTL}
-C {devices/lab_pin.sym} 1540 260 0 0 {name=l122 lab=ds}
-C {devices/lab_pin.sym} 1580 290 0 1 {name=l123 lab=dd}
+C {devices/lab_pin.sym} 1540 260 0 0 {name=l122 lab=vs}
+C {devices/lab_pin.sym} 1580 290 0 1 {name=l123 lab=vqb}
 C {devices/lab_pin.sym} 1580 260 0 1 {name=l124 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 260 0 0 {name=MGIP
-L=0.78
-W=3.12
-nf=3
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 260 0 0 {name=MVW
+L=4
+W=1.04
+nf=1
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1780 230 0 1 {name=l125 lab=VCTL}
-C {devices/lab_pin.sym} 1740 260 0 0 {name=l126 lab=ds}
-C {devices/lab_pin.sym} 1780 290 0 1 {name=l127 lab=dsb}
+C {devices/lab_pin.sym} 1740 260 0 0 {name=l126 lab=vqb}
+C {devices/lab_pin.sym} 1780 290 0 1 {name=l127 lab=vs}
 C {devices/lab_pin.sym} 1780 260 0 1 {name=l128 lab=VCTL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 460 0 0 {name=MGIN
-L=0.78
-W=3.12
-nf=3
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 380 430 0 1 {name=l129 lab=dsb}
-C {devices/lab_pin.sym} 340 460 0 0 {name=l130 lab=ds}
-C {devices/lab_pin.sym} 380 490 0 1 {name=l131 lab=VSS}
-C {devices/lab_pin.sym} 380 460 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 460 0 0 {name=MGP1
-L=0.78
-W=3.12
-nf=3
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 430 0 1 {name=l133 lab=VCTL}
-C {devices/lab_pin.sym} 540 460 0 0 {name=l134 lab=dsb}
-C {devices/lab_pin.sym} 580 490 0 1 {name=l135 lab=nr}
-C {devices/lab_pin.sym} 580 460 0 1 {name=l136 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 460 0 0 {name=MGP2
-L=0.78
-W=3.12
-nf=3
-mult=1
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 430 0 1 {name=l137 lab=VCTL}
-C {devices/lab_pin.sym} 740 460 0 0 {name=l138 lab=EN}
-C {devices/lab_pin.sym} 780 490 0 1 {name=l139 lab=nr}
-C {devices/lab_pin.sym} 780 460 0 1 {name=l140 lab=VCTL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 460 0 0 {name=MGN1
-L=0.78
-W=3.12
-nf=3
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 430 0 1 {name=l141 lab=nr}
-C {devices/lab_pin.sym} 940 460 0 0 {name=l142 lab=dsb}
-C {devices/lab_pin.sym} 980 490 0 1 {name=l143 lab=nx}
-C {devices/lab_pin.sym} 980 460 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 460 0 0 {name=MGN2
-L=0.78
-W=3.12
-nf=3
-mult=1
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1180 430 0 1 {name=l145 lab=nx}
-C {devices/lab_pin.sym} 1140 460 0 0 {name=l146 lab=EN}
-C {devices/lab_pin.sym} 1180 490 0 1 {name=l147 lab=VSS}
-C {devices/lab_pin.sym} 1180 460 0 1 {name=l148 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 460 0 0 {name=MGC
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 460 0 0 {name=MVT
 L=4
 W=4
 nf=1
@@ -465,35 +405,107 @@ mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 430 0 1 {name=l149 lab=VCTL}
-C {devices/lab_pin.sym} 1340 460 0 0 {name=l150 lab=nr}
-C {devices/lab_pin.sym} 1380 490 0 1 {name=l151 lab=VCTL}
-C {devices/lab_pin.sym} 1380 460 0 1 {name=l152 lab=VCTL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 460 0 0 {name=MOP
-L=0.5
-W=8
-nf=4
+C {devices/lab_pin.sym} 380 430 0 1 {name=l129 lab=VCTL}
+C {devices/lab_pin.sym} 340 460 0 0 {name=l130 lab=vs}
+C {devices/lab_pin.sym} 380 490 0 1 {name=l131 lab=VCTL}
+C {devices/lab_pin.sym} 380 460 0 1 {name=l132 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 460 0 0 {name=MD1
+L=2.05
+W=2.05
+nf=1
 mult=1
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 430 0 1 {name=l153 lab=VCTL}
-C {devices/lab_pin.sym} 1540 460 0 0 {name=l154 lab=nr}
-C {devices/lab_pin.sym} 1580 490 0 1 {name=l155 lab=RDY}
-C {devices/lab_pin.sym} 1580 460 0 1 {name=l156 lab=VCTL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 460 0 0 {name=MON
-L=0.52
-W=4.16
-nf=4
+C {devices/lab_pin.sym} 580 430 0 1 {name=l133 lab=VCTL}
+C {devices/lab_pin.sym} 540 460 0 0 {name=l134 lab=dd}
+C {devices/lab_pin.sym} 580 490 0 1 {name=l135 lab=dd}
+C {devices/lab_pin.sym} 580 460 0 1 {name=l136 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 760 460 0 0 {name=MDL
+L=20
+W=1.04
+nf=1
 mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 430 0 1 {name=l157 lab=RDY}
-C {devices/lab_pin.sym} 1740 460 0 0 {name=l158 lab=nr}
-C {devices/lab_pin.sym} 1780 490 0 1 {name=l159 lab=VSS}
-C {devices/lab_pin.sym} 1780 460 0 1 {name=l160 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 660 0 0 {name=MOK
+C {devices/lab_pin.sym} 780 430 0 1 {name=l137 lab=dd}
+C {devices/lab_pin.sym} 740 460 0 0 {name=l138 lab=dd}
+C {devices/lab_pin.sym} 780 490 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 780 460 0 1 {name=l140 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 460 0 0 {name=MDN
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 430 0 1 {name=l141 lab=ds}
+C {devices/lab_pin.sym} 940 460 0 0 {name=l142 lab=dd}
+C {devices/lab_pin.sym} 980 490 0 1 {name=l143 lab=dv}
+C {devices/lab_pin.sym} 980 460 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 460 0 0 {name=MUM
+L=1.04
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 430 0 1 {name=l145 lab=VDC}
+C {devices/lab_pin.sym} 1140 460 0 0 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 1180 490 0 1 {name=l147 lab=vm}
+C {devices/lab_pin.sym} 1180 460 0 1 {name=l148 lab=VDC}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 460 0 0 {name=MUN
+L=20
+W=1.04
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 430 0 1 {name=l149 lab=vm}
+C {devices/lab_pin.sym} 1340 460 0 0 {name=l150 lab=VCTL}
+C {devices/lab_pin.sym} 1380 490 0 1 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 1380 460 0 1 {name=l152 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1560 460 0 0 {name=MDM
+L=1.04
+W=2.08
+nf=2
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 430 0 1 {name=l153 lab=dv}
+C {devices/lab_pin.sym} 1540 460 0 0 {name=l154 lab=vm}
+C {devices/lab_pin.sym} 1580 490 0 1 {name=l155 lab=VSS}
+C {devices/lab_pin.sym} 1580 460 0 1 {name=l156 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 460 0 0 {name=MDP
+L=20
+W=1.04
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 430 0 1 {name=l157 lab=VCTL}
+C {devices/lab_pin.sym} 1740 460 0 0 {name=l158 lab=VSS}
+C {devices/lab_pin.sym} 1780 490 0 1 {name=l159 lab=ds}
+C {devices/lab_pin.sym} 1780 460 0 1 {name=l160 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 660 0 0 {name=MDC
+L=4
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 630 0 1 {name=l161 lab=VCTL}
+C {devices/lab_pin.sym} 340 660 0 0 {name=l162 lab=ds}
+C {devices/lab_pin.sym} 380 690 0 1 {name=l163 lab=VCTL}
+C {devices/lab_pin.sym} 380 660 0 1 {name=l164 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 660 0 0 {name=MGK
 L=16.64
 W=1.04
 nf=1
@@ -501,7 +513,151 @@ mult=1
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 630 0 1 {name=l161 lab=RDY}
-C {devices/lab_pin.sym} 340 660 0 0 {name=l162 lab=VDC}
-C {devices/lab_pin.sym} 380 690 0 1 {name=l163 lab=VSS}
-C {devices/lab_pin.sym} 380 660 0 1 {name=l164 lab=VSS}
+C {devices/lab_pin.sym} 580 630 0 1 {name=l165 lab=dsb}
+C {devices/lab_pin.sym} 540 660 0 0 {name=l166 lab=VCTL}
+C {devices/lab_pin.sym} 580 690 0 1 {name=l167 lab=VSS}
+C {devices/lab_pin.sym} 580 660 0 1 {name=l168 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 660 0 0 {name=MGIP
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 630 0 1 {name=l169 lab=VCTL}
+C {devices/lab_pin.sym} 740 660 0 0 {name=l170 lab=ds}
+C {devices/lab_pin.sym} 780 690 0 1 {name=l171 lab=dsb}
+C {devices/lab_pin.sym} 780 660 0 1 {name=l172 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 660 0 0 {name=MGIN
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 630 0 1 {name=l173 lab=dsb}
+C {devices/lab_pin.sym} 940 660 0 0 {name=l174 lab=ds}
+C {devices/lab_pin.sym} 980 690 0 1 {name=l175 lab=VSS}
+C {devices/lab_pin.sym} 980 660 0 1 {name=l176 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 660 0 0 {name=MGP1
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 630 0 1 {name=l177 lab=VCTL}
+C {devices/lab_pin.sym} 1140 660 0 0 {name=l178 lab=dsb}
+C {devices/lab_pin.sym} 1180 690 0 1 {name=l179 lab=nq}
+C {devices/lab_pin.sym} 1180 660 0 1 {name=l180 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 660 0 0 {name=MGP3
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 630 0 1 {name=l181 lab=nq}
+C {devices/lab_pin.sym} 1340 660 0 0 {name=l182 lab=RDY}
+C {devices/lab_pin.sym} 1380 690 0 1 {name=l183 lab=nr}
+C {devices/lab_pin.sym} 1380 660 0 1 {name=l184 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 660 0 0 {name=MGP2
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 630 0 1 {name=l185 lab=VCTL}
+C {devices/lab_pin.sym} 1540 660 0 0 {name=l186 lab=EN}
+C {devices/lab_pin.sym} 1580 690 0 1 {name=l187 lab=nr}
+C {devices/lab_pin.sym} 1580 660 0 1 {name=l188 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 660 0 0 {name=MGN1
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 630 0 1 {name=l189 lab=nr}
+C {devices/lab_pin.sym} 1740 660 0 0 {name=l190 lab=dsb}
+C {devices/lab_pin.sym} 1780 690 0 1 {name=l191 lab=nx}
+C {devices/lab_pin.sym} 1780 660 0 1 {name=l192 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 860 0 0 {name=MGN3
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 830 0 1 {name=l193 lab=nr}
+C {devices/lab_pin.sym} 340 860 0 0 {name=l194 lab=RDY}
+C {devices/lab_pin.sym} 380 890 0 1 {name=l195 lab=nx}
+C {devices/lab_pin.sym} 380 860 0 1 {name=l196 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 860 0 0 {name=MGN2
+L=0.78
+W=3.12
+nf=3
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 830 0 1 {name=l197 lab=nx}
+C {devices/lab_pin.sym} 540 860 0 0 {name=l198 lab=EN}
+C {devices/lab_pin.sym} 580 890 0 1 {name=l199 lab=VSS}
+C {devices/lab_pin.sym} 580 860 0 1 {name=l200 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 760 860 0 0 {name=MGC
+L=4
+W=4
+nf=1
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 830 0 1 {name=l201 lab=VCTL}
+C {devices/lab_pin.sym} 740 860 0 0 {name=l202 lab=nr}
+C {devices/lab_pin.sym} 780 890 0 1 {name=l203 lab=VCTL}
+C {devices/lab_pin.sym} 780 860 0 1 {name=l204 lab=VCTL}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 860 0 0 {name=MOP
+L=0.5
+W=8
+nf=4
+mult=1
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 830 0 1 {name=l205 lab=VCTL}
+C {devices/lab_pin.sym} 940 860 0 0 {name=l206 lab=nr}
+C {devices/lab_pin.sym} 980 890 0 1 {name=l207 lab=RDY}
+C {devices/lab_pin.sym} 980 860 0 1 {name=l208 lab=VCTL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 860 0 0 {name=MON
+L=0.52
+W=4.16
+nf=4
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 830 0 1 {name=l209 lab=RDY}
+C {devices/lab_pin.sym} 1140 860 0 0 {name=l210 lab=nr}
+C {devices/lab_pin.sym} 1180 890 0 1 {name=l211 lab=VSS}
+C {devices/lab_pin.sym} 1180 860 0 1 {name=l212 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 860 0 0 {name=MOK
+L=16.64
+W=1.04
+nf=1
+mult=1
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 830 0 1 {name=l213 lab=RDY}
+C {devices/lab_pin.sym} 1340 860 0 0 {name=l214 lab=VDC}
+C {devices/lab_pin.sym} 1380 890 0 1 {name=l215 lab=VSS}
+C {devices/lab_pin.sym} 1380 860 0 1 {name=l216 lab=VSS}

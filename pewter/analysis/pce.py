@@ -46,15 +46,46 @@ class Gate:
 
 
 @dataclass(frozen=True)
+class SupplyTable:
+    """Supply current in A at each VDC in V, with the voltages rising."""
+
+    voltages: tuple
+    currents: tuple
+
+    def __post_init__(self):
+        if len(self.voltages) != len(self.currents):
+            raise ValueError(f"supply table has {len(self.voltages)} voltages but {len(self.currents)} currents")
+        if len(self.voltages) < 2:
+            raise ValueError("supply table needs at least two points to interpolate")
+        for index, (volt, current) in enumerate(zip(self.voltages, self.currents)):
+            check_number(f"supply table voltage {index}", volt)
+            check_number(f"supply table current {index}", current, low=0)
+        steps = np.diff(self.voltages)
+        if np.any(steps <= 0):
+            at = int(np.flatnonzero(steps <= 0)[0])
+            raise ValueError(f"supply table voltages must rise, but {self.voltages[at + 1]} V follows "
+                             f"{self.voltages[at]} V")
+
+    def at(self, vdc):
+        """Current at vdc by linear interpolation between the two nearest points."""
+        low, high = self.voltages[0], self.voltages[-1]
+        if not low <= vdc <= high:
+            raise ValueError(f"VDC of {vdc:.4f} V lies outside the supply table, which covers {low:g} to {high:g} V")
+        return float(np.interp(vdc, self.voltages, self.currents))
+
+
+@dataclass(frozen=True)
 class Devices:
     """Device figures at the corner.
 
-    On-resistances of one switch and the coil's source resistance in Ohm, the
-    gate of each switch type, the active diodes' supply current from VDC and
-    VCTL (one rail at 4 V peak, where the control rail ties VCTL to VDC) and
-    the sink current that a comparator draws from its AC node while that node
-    is above VDC, in A. stages_n and stages_p are the gates of one active
-    diode's gain stages and driver that swing every cycle.
+    On-resistances of one switch, each switch's wiring and the coil's source
+    resistance in Ohm, the gate of each switch type, the active diodes' and
+    control rail's supply current from VDC and VCTL (one rail at 4 V peak,
+    where the control rail ties VCTL to VDC) and the sink current that a
+    comparator draws from its AC node while that node is above VDC, in A. The
+    supply current is a SupplyTable over VDC, or one number for every VDC.
+    stages_n and stages_p are the gates of one active diode's gain stages and
+    driver that swing every cycle.
     """
 
     ron_n: float
@@ -62,14 +93,18 @@ class Devices:
     source: float
     gate_n: Gate
     gate_p: Gate
-    quiescent: float
+    quiescent: object
     sink: float
     stages_n: Gate = Gate(0.0, 0.0, 0.0)
     stages_p: Gate = Gate(0.0, 0.0, 0.0)
+    wiring_n: float = 0.0
+    wiring_p: float = 0.0
 
     def __post_init__(self):
-        for name in ("ron_n", "ron_p", "source", "quiescent", "sink"):
+        for name in ("ron_n", "ron_p", "source", "sink", "wiring_n", "wiring_p"):
             check_number(name, getattr(self, name), low=0)
+        if not isinstance(self.quiescent, SupplyTable):
+            check_number("quiescent", self.quiescent, low=0)
         for name in ("gate_n", "gate_p", "stages_n", "stages_p"):
             if not isinstance(getattr(self, name), Gate):
                 raise ValueError(f"{name} must be a Gate")
@@ -78,8 +113,15 @@ class Devices:
 
     @property
     def path(self):
-        """Resistance in series with the load while a switch pair conducts: the coil's source, one NMOS, one PMOS."""
-        return self.source + self.ron_n + self.ron_p
+        """Resistance in series with the load while a switch pair conducts: the coil's source, one NMOS and one
+        PMOS, each with its wiring."""
+        return self.source + self.ron_n + self.wiring_n + self.ron_p + self.wiring_p
+
+    def supply(self, vdc):
+        """Supply current of the active diodes and the control rail at vdc, in A."""
+        if isinstance(self.quiescent, SupplyTable):
+            return self.quiescent.at(vdc)
+        return float(self.quiescent)
 
 
 @dataclass(frozen=True)
@@ -90,6 +132,7 @@ class Prediction:
     vdo: float
     iout: float
     iloss: float
+    quiescent: float
     pce: float
 
     @property
@@ -136,9 +179,14 @@ def predict(operating, devices):
 
     Vdo is the conduction loss over the output current, so that Vout x Iout
     over (Vout + Vdo) x Iout is the share of the input power that the path's
-    resistance leaves. Iloss holds the active diodes' supply current, the
-    charge that swings the four switches' gates through VDC once a cycle each,
-    and each comparator's sink current while its switch conducts.
+    resistance leaves. Iloss holds the supply current of the active diodes
+    and the control rail at the mean VDC, the charge that swings the four
+    switches' gates through VDC once a cycle each, and each comparator's sink
+    current while its switch conducts.
+
+    The storage voltage is settled with the load alone, so it does not move
+    with Iloss, and the supply current taken at its mean is consistent
+    without iteration.
     """
     theta, vdc = settle(operating, devices)
     source = operating.peak * np.sin(theta)
@@ -162,8 +210,9 @@ def predict(operating, devices):
     gates = 2 * operating.frequency * sum(gate.charge(mean_vdc) for gate in
                                           (devices.gate_n, devices.gate_p, devices.stages_n, devices.stages_p))
     sink = devices.sink * (stop - start) / math.pi
-    iloss = devices.quiescent + gates + sink
+    quiescent = devices.supply(mean_vdc)
+    iloss = quiescent + gates + sink
 
     pce = 100 * vout / (vout + vdo) * iout / (iout + iloss)
-    return Prediction(vdc=mean_vdc, start=float(start), stop=float(stop), vdo=vdo, iout=iout, iloss=iloss,
-                      pce=pce)
+    return Prediction(vdc=mean_vdc, start=float(start), stop=float(stop), vdo=vdo, iout=iout, iloss=float(iloss),
+                      quiescent=quiescent, pce=float(pce))

@@ -81,54 +81,67 @@ The areas are signoff's figures from `signoff run signoff/frontend.toml` with th
 
 ## Active diodes
 
-Each PMOS switch has its own active diode in `drivers`. It compares its AC node (IN) with VDC and pulls the switch's gate to VSS while the node is above VDC, so the switch conducts only forward. The comparator's inputs and the passive drive work from VDC and the AC node. The bias, gain stages and driver run from the control rail VCTL (Control rail), which equals VDC at 4 V peak. Each active diode holds these parts, with the device sizes of `pewter/drivers.py`:
+Each PMOS switch has its own active diode in `drivers`. It compares its AC node (IN) with VDC and pulls the switch's gate to VSS while the node is above VDC, so the switch conducts only forward. The comparator's input pair, its bias and the driver's pull-up work from VDC, and the fold, the gain stages and the gate logic from the control rail VCTL (Control rail). VCTL equals VDC above the VDC detector's trip and lies above VDC below it. Each active diode holds these parts, with the device sizes of `pewter/drivers.py`:
 
 | Part | Devices | Purpose |
 |---|---|---|
-| Bias | mb1 (PMOS 2.4/6 um from VCTL, gate ENB), mb2 (NMOS 2.2/1 um, diode) | on only while EN is high |
-| Comparator | m1, m2 (PMOS 17.6/0.5 um), m3 (NMOS 2.2/1 um), m4 (NMOS 6.6/1 um), mc (NMOS 1.2/2.5 um) | common gate: m1's source is IN, m2 is a diode from VDC, and the two share a gate. mc holds the output low while the bias is off |
-| Gain | i1 (PMOS 2.4/1 um, NMOS 8.8/0.5 um), i2 (16 and 8 um) | two inverters from VCTL, the first ratioed so that it switches on the comparator's output, whose high level is the AC node |
-| Driver | dp, ep (PMOS 60 um from VCTL), dn, en (NMOS 20 um) | the gate of P1 or P2, floating while EN is low |
-| Passive drive | pa, pe (PMOS 20 um), na (NMOS 80 um), rr (PMOS 4.4 um), nc (NMOS 4.4 um) | ties the gate to the other AC node while EN is low |
-| Enable | bp, bn (4.4 um, from VCTL) | ENB from EN |
+| Bias | mb1 (PMOS 2.4/9 um from VDC, gate ENB), mb2 (NMOS 2.2/3 um, diode), mb3 and mb4 (2.2/3 um) | on while EN is high. m3 takes three times mb1's current, and mb4 copies a third of it onto VCTL for the load |
+| Comparator | m1, m2 (PMOS 17.6/0.5 um), m3 (NMOS 2.2/1 um) | common gate: m1's source is IN, m2 is a diode from VDC, and the two share a gate |
+| Fold | md, mm (NMOS 2.2/1 um), mk (NMOS 13.2/1 um), ml (PMOS 8.8/1 um from VCTL) | md and mm mirror m1's current onto the output OUT against ml, four times the bias, so that OUT swings from near VSS to VCTL whatever VDC is. mk caps m1's current at about six times the bias |
+| Hold | mc (NMOS 1.2/2.5 um), mh (PMOS 2.08/1 um) | keep the mirror off and OUT high while the bias is off |
+| Gain | i0 (PMOS 2.08/1 um, NMOS 4.4/0.5 um), i1 (4.4 um) | two inverters from VCTL, the first skewed to switch low on OUT |
+| Gate logic | a NAND (8 um) and a NOR (16 and 4.4 um) with the delayed enable ED | drive the driver's two devices apart, each held off until ED rises |
+| Driver | dp (PMOS 40 um from VDC), dn (NMOS 10 um) | the gate of P1 or P2 |
+| Passive drive | pa, pe (PMOS 20 um), na (NMOS 80 um), rr (PMOS 4.4 um), nc (NMOS 4.4 um) | ties the gate to the other AC node until ED rises |
+| Enable | bp, bn (4.4 um), then sp, sn (NMOS 1.04/20 um), sc (PMOS capacitor 20/5 um), tp, tn, sk | ENB at once from EN, and ED after the bias has settled |
 
-A common-gate comparator was chosen because its input is the AC node itself, which swings from below VSS to above VDC. The input stage needs no level shift and no input pair biased between the rails, and the offset is set by one current ratio. m4 sinks three times the current of m3, so m1 must carry three times m2's current before it pulls the comparator's output high. IN must therefore exceed VDC by the comparator's offset, and the switch turns off while its current is still forward. That early turn-off pays for the delay of the inverters and the driver.
+A common-gate comparator was chosen because its input is the AC node itself, which swings from below VSS to above VDC. The input stage needs no level shift and no input pair biased between the rails, and the offset is set by one current ratio. ml sources four times the bias, so m1 must carry four times m2's current before OUT falls and the switch turns on. IN must therefore exceed VDC by the comparator's offset, and the switch turns off while its current is still forward. That early turn-off pays for the delay of the fold, the inverters and the driver.
 
-The two active diodes draw 116 uA from VDC and VCTL together at tt with EN high, both rails at 3.4 V and both AC nodes at VSS (133 uA at ss and -40 C, 110 uA at ff and 85 C, from an operating point of the extracted `drivers` with the kit's corner models, measured before the control rail when all of it came from VDC; with the two rails tied the circuit is the same). That is about 3.4 % of the load power at 1 kOhm, and the bridge bench counts it as loss, because it comes from VDC. With EN low they draw 0.4 nA. Without mc the comparator's output floated with the bias off, and the gain stages drew 89 uA with EN low.
+The comparator's output used to reach only the AC node, while the gain stages ran from VCTL. Once VCTL was more than a PMOS threshold above VDC, the first stage's PMOS never turned off, and the switch hardly turned on (third review T2). The fold moves the comparison onto a node that swings to VCTL. Three choices followed from runs of `doc/studies/forced.sp`, in which a source holds VCTL, on the schematics at the three corners. With the bias from VCTL, as before, the offset grew with VCTL: at 2.5 V peak into 1 kOhm the switch turned off 11 ns early with VCTL at 4 V, and VDC fell from 2.05 to 1.60 V. With the bias from VDC the turn-off delay at 2.5 V peak stayed within 0.8 to 1.3 ns for VCTL from 2.4 to 5 V. A wider input pair (17.6 um) keeps the pair near weak inversion, so the offset moves little with the bias. The driver's pull-up from VDC takes the gate charge off the pump, which at 2.5 V peak and ss_cold raised PCE from 64.9 to 66.0 % on the schematics. A switch gate at VDC is enough to block, because the switch's source is then VDC.
 
-While EN is low the driver floats (ep and en are off) and the bias is off. The gate then follows the other AC node (CROSS) through switches that IN itself turns on. pa, whose gate is IN, passes a high CROSS while IN is low. na passes a low CROSS while IN is high, its gate pg following IN through rr. When EN rises, pe and rr turn off and nc pulls pg to VSS. None of these switches needs VDC, so the cold start is that of the cross-coupled bridge. A transmission gate whose gates came from EN and an inverter on VDC was tried first. At 1.5 V peak and ss_cold its switches had no gate drive, the PMOS gates floated, and the passive bench's VDC fell to 0.53 V (passive_por_margin -567 mV, from `signoff run signoff/frontend.toml` on that version). With the present network the margin is 193, 271 and 114 mV at tt, ss_cold and ff_hot, against 195, 257 and 133 mV with the gates wired to the other AC node. The sizes of pa and na were set by that margin. In schematic runs at ff and 85 C the unloaded VDC was 1.207 V with both at 10 um and 1.270 V with pa at 20 um and na at 80 um.
+The bias comes from VDC, so its current rises with VDC as the square of VDC less a PMOS threshold, and so do the fold's and the load's. This is the trade that this design could not escape. After extraction the switch needs more current at VDC 2 V to turn off within 2 ns than it can afford at 3.4 V. With mb1 at 2.4/6 um the extracted turn-off at 2.5 V peak took 2.56, 1.48 and 2.23 ns at tt, ss_cold and ff_hot, and the drivers drew 643 uA at VDC 3.3 V, so that PCE at 4 V peak fell to 69.5 to 70.1 % (sign-off run before this landing's last one). With mb1 at 2.4/12 um the turn-off at 2.5 V peak took 3.1 to 4.0 ns. mb1 at 2.4/9 um is the point between. Tables of the supply current over VDC are in [Hand analysis](#hand-analysis).
 
-The bias current and the offset ratio were set by runs of the bridge bench on the extracted rectifier at the three corners (on `signoff extract` of each version, with a runner of the bench outside signoff that the project no longer keeps). A larger bias speeds up the comparator, but it costs supply current and, at ss_cold, turns the switch off too early. A larger ratio does the same through the offset. The chosen point is the best VCE at ff_hot found.
-
-| Bias (mb1 width) | m4 over m3 | PCE tt / ss_cold / ff_hot | VCE tt / ss_cold / ff_hot |
-|---|---|---|---|
-| 1.2 um | 3 (4.4 um m3) | 81.7 / 83.4 / 79.6 % | 85.1 / 86.7 / 83.7 % |
-| 2.4 um | 3 (4.4 um m3) | 81.0 / 80.8 / 80.5 % | 85.6 / 85.9 / 84.9 % |
-| 2.4 um | 2 | 80.9 / 82.1 / 79.5 % | 85.4 / 86.9 / 84.2 % |
-| 2.4 um | 3 (2.2 um m3) | 81.2 / 81.0 / 80.8 % | 85.7 / 85.9 / 85.0 % |
-| 2.4 um | 2.5 (2.2 um m3) | 81.5 / 81.9 / 80.7 % | 85.9 / 86.7 / 84.9 % |
-| 3.6 um | 2.5 (2.2 um m3) | 79.7 / 79.1 / 79.5 % | 85.5 / 85.5 / 85.0 % |
-
-These rows were run with a 10 um transmission gate in place of the passive drive and without mc. These runs take the kit's ff and ss models with typical resistors and capacitors, so they read about 0.15 points of VCE above signoff's ff_hot. With the present passive drive and mc the chosen point gives 80.97, 80.85 and 80.48 % PCE and 85.60, 86.00 and 84.91 % VCE in the same kind of run. Wider drivers (80 um and 30 um) gained 0.02 points of VCE at ff_hot and cost 0.2 points of PCE, and a ratio of 3.5 lost at every corner.
+While ED is low the driver is off (the NAND holds dp off and the NOR holds dn off). The gate then follows the other AC node (CROSS) through switches that IN itself turns on. pa, whose gate is IN, passes a high CROSS while IN is low. na passes a low CROSS while IN is high, its gate pg following IN through rr. When ED rises, pe and rr turn off and nc pulls pg to VSS. None of these switches needs VDC, so the cold start is that of the cross-coupled bridge. EN starts the bias at once through ENB, and ED follows after sn has discharged sc, so that the comparators are biased before the passive drive lets go (third review T3). sc is a PMOS capacitor to VCTL, so that ED starts low at power-up. With it to VSS instead, ED started high, the passive drive never ran, and VDC stayed at 0.9 V at 1.5 V peak and ss_cold (schematic run of the hand-over bench).
 
 ### Turn-off delay
 
-The bridge and heavy benches measure each active diode's turn-off delay in the second-last cycle: from the AC node falling through VDC to the gate rising through VDC less the PMOS threshold (`benches/turnoff.inc`). The threshold is measured in the same deck at the corner, at 1 uA through a bare pfet_g5v0d10v5 of W/L = 10/1, as the feasibility study `thresholds.sp` defines it. A negative delay means that the switch is off before the AC node falls through VDC, which is the comparator's offset at work. The figures come from `signoff run signoff/frontend.toml` on the extracted rectifier.
+The bridge, heavy and midrange benches measure each active diode's turn-off delay in the second-last cycle: from the AC node falling through VDC to the gate rising through VDC less the PMOS threshold (`benches/turnoff.inc`). The threshold is measured in the same deck at the corner, at 1 uA through a bare pfet_g5v0d10v5 of W/L = 10/1, as the feasibility study `thresholds.sp` defines it. A negative delay means that the switch is off before the AC node falls through VDC, which is the comparator's offset at work. The figures come from the sign-off run of the issue 16 landing (`signoff run signoff/frontend.toml`, 0.5 ns) on the extracted rectifier.
 
 | Bench | Corner | PMOS threshold | P1 (AC1) | P2 (AC2) |
 |---|---|---|---|---|
-| bridge (1 kOhm) | tt | 1.03 V | 0.31 ns | 0.50 ns |
-| bridge | ss_cold | 1.20 V | -0.78 ns | -0.60 ns |
-| bridge | ff_hot | 0.88 V | 1.13 ns | 1.29 ns |
-| heavy (0.3 kOhm) | tt | 1.03 V | 1.33 ns | 1.48 ns |
-| heavy | ss_cold | 1.20 V | 0.51 ns | 0.68 ns |
-| heavy | ff_hot | 0.88 V | 1.87 ns | 2.06 ns |
+| bridge (4 V peak, 1 kOhm) | tt | 1.03 V | -0.57 ns | -0.40 ns |
+| bridge | ss_cold | 1.20 V | -0.87 ns | -0.91 ns |
+| bridge | ff_hot | 0.88 V | -0.33 ns | -0.29 ns |
+| heavy (4 V peak, 0.3 kOhm) | tt | 1.03 V | 0.37 ns | 0.50 ns |
+| heavy | ss_cold | 1.20 V | -0.08 ns | -0.06 ns |
+| heavy | ff_hot | 0.88 V | 0.56 ns | 0.52 ns |
 
-These are from the sign-off run of the issue 15 landing (0.5 ns). The 0.1 ns run of the same decks differs by at most 0.08 ns (run table, Maximum step). Before the control rail the bridge bench gave -0.35 to 0.42 ns and the heavy bench -0.39 to 1.49 ns. The delays at 1 kOhm are 0.6 to 0.9 ns longer than before, and the cause was not isolated. Every delay at ss_cold is within the 2 ns aimed for there. P2 in the heavy bench at ff_hot is 0.06 ns over 2 ns, which no row judges. `tests/test_turnoff.py` runs the same measure on stand-in waveforms whose delays are known (1.5 ns and -0.8 ns, in both orders). It found that a window opening at a cycle boundary paired P2's falling edge with the gate edge of the next cycle, so each active diode's window now opens half a cycle away from its own edges.
+Before this landing the bridge bench gave 0.31 to 1.29 ns and the heavy bench 0.51 to 2.06 ns. The schematic runs of the same decks read 0.4 to 2 ns shorter than the extracted ones, most at low VDC, because the fold's nodes carry 20 to 40 fF of wiring each in the 720 um row. `tests/test_turnoff.py` runs the same measure on stand-in waveforms whose delays are known (1.5 ns and -0.8 ns, in both orders).
+
+### Input range
+
+The `midrange` bench (`benches/midrange.sp`) runs the extracted rectifier and control rail from a zero state at 2.5, 3 and 3.5 V peak into 1 kOhm on VDC, with EN high from the start, so that the control rail alone decides when the active diodes take over. It prints the bridge bench's figures, `toff_ns`, the later of the two turn-off delays, and `rdy_rises`, the number of RDY's rises (`benches/rdy_rises.py`, with a hysteresis of a fifth of VCTL). The rows are midrange_pce (at least 65 %), midrange_toff (at most 2 ns) and midrange_rdy (exactly 1). The figures come from the sign-off run of the issue 16 landing.
+
+| Peak | Corner | Mean VDC | PCE | VCE | Turn-off, later diode | RDY rises | VCTL |
+|---|---|---|---|---|---|---|---|
+| 2.5 V | tt | 1.929 V | 70.74 % | 77.15 % | 3.27 ns | 1 | tied to VDC |
+| 2.5 V | ss_cold | 2.051 V | 61.80 % | 82.03 % | 2.25 ns | 1 | pumped, VDC below the trip |
+| 2.5 V | ff_hot | 1.931 V | 71.32 % | 77.23 % | 2.87 ns | 1 | tied to VDC |
+| 3 V | tt | 2.460 V | 74.82 % | 82.01 % | 1.38 ns | 1 | tied |
+| 3 V | ss_cold | 2.503 V | 75.61 % | 83.43 % | 1.30 ns | 1 | tied |
+| 3 V | ff_hot | 2.433 V | 74.10 % | 81.11 % | 1.42 ns | 1 | tied |
+| 3.5 V | tt | 2.932 V | 74.68 % | 83.76 % | 0.16 ns | 1 | tied |
+| 3.5 V | ss_cold | 2.977 V | 74.91 % | 85.07 % | -0.08 ns | 1 | tied |
+| 3.5 V | ff_hot | 2.897 V | 74.11 % | 82.77 % | 0.21 ns | 1 | tied |
+
+The active diodes take over at every point, and RDY rises exactly once. Before this landing the bridge ran passive at ss_cold from 3 V to between 3.5 and 3.75 V peak (third review T1). Two rows are not met, and both are listed with these figures.
+
+- At 2.5 V peak the turn-off takes 2.25 to 3.27 ns. There VDC is near 2 V, so the comparators' bias, which comes from VDC, is about a fifth of its value at 4 V peak. Three sizings were signed off in turn: mb1 at 2.4/12 um gave 3.1 to 4.0 ns, 2.4/6 um gave 1.48 to 2.56 ns but 69.5 to 70.1 % PCE at 4 V peak, and the drawn 2.4/9 um gives the figures above. A load of six times the bias met the delay on the extracted cells but late turn-on cost PCE (56.5 % at tt).
+- At 2.5 V peak and ss_cold, VDC lies below the VDC trip, so the pump feeds VCTL and its conversion loss on the drivers' current costs about 10 points of PCE. VCTL cannot be tied to VDC there, because the trip must lie above the ready level at every corner and the spread of the thresholds from ss_cold to ff_hot is about 0.65 V (Control rail, Detector levels).
 
 ### Layout
 
-`drivers` is one row of 42 devices, each a `PowerSwitch` with its own tap ring, 2 um apart, over a routing channel (`pewter.routing.RoutedRow`). Every terminal rises through a via stack at its lower edge and drops on metal4 to its net's metal3 track. The source or drain bar nearest the channel drops at the device's left end, the other bar beside it, the gate from the right end of its lower bar and the body from the lower left corner of its ring. Signal tracks are packed from the top of the channel, and VSS and VDC take 2 um tracks at its bottom.
+`drivers` is one row of 60 devices, 720 um long, each a `PowerSwitch` with its own tap ring, 2 um apart, over a routing channel (`pewter.routing.RoutedRow`). Every terminal rises through a via stack at its lower edge and drops on metal4 to its net's metal3 track. The source or drain bar nearest the channel drops at the device's left end, the other bar beside it, the gate from the right end of its lower bar and the body from the lower left corner of its ring. Signal tracks are packed from the top of the channel, and VSS and VDC take 2 um tracks at its bottom.
 
 In `rectifier` the drivers sit 1.5 um above the bridge's VDC strip, centred so that a gap between devices lies over the strip's middle. The VDC track drops onto the strip through 1 um metal4 wires in the gaps over the strip. Beside each outer edge of the bridge, G, AC and VSS come down on metal4 in the three nearest gaps, G nearest the bridge and VSS outermost, so that none of them crosses another on one layer. G lands on the bridge's metal2 gate pin, AC on its metal4 pin and VSS on metal3 into the VSS bus. EN has its pin at the left end of the drivers.
 
@@ -138,26 +151,33 @@ In `rectifier` the drivers sit 1.5 um above the bridge's VDC strip, centred so t
 
 The model treats the bridge in bridge mode as a full-wave rectifier that charges C_top through one fixed resistance, the coil's 1 Ohm source in series with one NMOS and one PMOS switch, whenever the rectified sine lies above VDC. It integrates C_top's voltage over a half cycle with SciPy and finds the settled state, where the voltage at the end of the half cycle equals the voltage at its start, with a root search. The conduction angle is where the source lies above VDC in that settled half cycle. Vdo is the path's conduction loss over the output current, and Vout the load power over the output current. Iloss is the sum of three currents:
 
-- the active diodes' supply current from VDC, with EN high and one comparator's input above VDC
+- the supply current of the active diodes and the control rail at the model's own mean VDC, with EN high and one comparator's input 0.3 V above VDC
 - the charge that swings each switch's gate and the gain stages' and drivers' gates through VDC once a cycle, with the off capacitance up to the threshold and the on capacitance above it
 - each comparator's sink current from its AC node while its switch conducts
 
-The inputs come from the layout library and from an operating point at the corner, never from the transient. The switch sizes, the gain stages' widths and the storage capacitance (200.5 pF nominal) come from `pewter.design` and `pewter.drivers`. After the bridge bench's transient, its post script `benches/hand_op.py` runs the operating point `benches/hand_op.sp` in the same run folder, with the models and corner that signoff wrote into the transient's deck. It holds bare switches of the drawn sizes (on-resistance with 3.3 V on the gate and 50 mV across, and the gate capacitance on and off), threshold devices of W/L = 10/1 at 1 uA, and the drivers and the control rail at VDC = VCTL = 3.3 V. The drivers and the rail are taken from their schematics, because at DC the extracted capacitances play no part. At tt the schematics give 159.3008 uA of supply current against 159.3014 uA for the extracted cells (a `signoff sim` run of the bridge bench at 0.5 ns before the move, in the run table). The operating point takes 2 to 3 s, where it used to slow the transient by half. `benches/pce_hand.py` then reads both logs, predicts the PCE and prints `model_error_pct`, the distance from the bench's PCE in points. The row pce_hand_model holds it at 5 points or less.
+The path holds each switch's wiring as well as its channel. The wiring is the hand calculation of [Wiring at the corners](#wiring-at-the-corners) at the run's corner, from the parts recorded in `pewter/analysis/switch_wiring.json`. The bridge bench extracts the rectifier with capacitance only, so the model's path holds 4.1 Ohm at tt that the bench's does not. That lowers the prediction by about 0.7 points at tt. A layout whose switches the record does not hold, as under the fault bridge_tenth_width, leaves the model's figures out, so that pce_hand_model has no value there.
+
+The inputs come from the layout library and from an operating point at the corner, never from the transient. The switch sizes, the gain stages' widths and the storage capacitance (200.5 pF nominal) come from `pewter.design` and `pewter.drivers`. After the bridge bench's transient, its post script `benches/hand_op.py` runs the operating point `benches/hand_op.sp` in the same run folder, with the models and corner that signoff wrote into the transient's deck. It holds bare switches of the drawn sizes (on-resistance with 3.3 V on the gate and 50 mV across, and the gate capacitance on and off), threshold devices of W/L = 10/1 at 1 uA, and the drivers and the control rail with VDC, VCTL and EN tied. The drivers and the rail are taken from their schematics, because at DC the extracted capacitances play no part. A DC sweep of the tied supplies from 1 to 5 V in 0.25 V steps gives the supply table, and `benches/pce_hand.py` takes the current at the settled half cycle's mean VDC by linear interpolation. The storage voltage is settled with the load alone, so it does not move with the supply current, and no iteration is needed. `pce_hand.py` prints `model_error_pct`, the distance from the bench's PCE in points, and the row pce_hand_model holds it at 5 points or less.
+
+The supply current rises steeply with VDC. The comparators' bias comes from VDC through a long PMOS, so it rises as the square of VDC less a PMOS threshold, and the fold's load, the cap on the input current and the bias copy on VCTL all scale with it. The regulation detector's diodes and the ready detector draw more as VCTL rises. These currents come from the operating point of the sign-off run of the issue 16 landing, with P1's comparator on, VDC, VCTL and EN tied:
+
+| VDC | Drivers, tt | Rail, tt | Drivers, ss_cold | Rail, ss_cold | Drivers, ff_hot | Rail, ff_hot |
+|---|---|---|---|---|---|---|
+| 2.0 V | 99 uA | 15 uA | 91 uA | 5 uA | 108 uA | 15 uA |
+| 3.3 V | 441 uA | 68 uA | 495 uA | 84 uA | 423 uA | 61 uA |
+| 4.5 V | 1058 uA | 155 uA | 1216 uA | 188 uA | 978 uA | 135 uA |
+
+In a cycle each comparator is on for about a third of the time, so the table overstates the mean current, and by most where the fold's load dominates, at high VDC and ff_hot.
 
 | Corner | PCE simulated | PCE predicted | model_error_pct | VDC simulated | VDC predicted | Conduction angle | Iloss |
 |---|---|---|---|---|---|---|---|
-| tt | 79.55 % | 84.17 % | 4.62 | 3.415 V | 3.477 V | 58.2 deg | 251 uA |
-| ss_cold | 79.47 % | 84.39 % | 4.91 | 3.451 V | 3.516 V | 55.6 deg | 284 uA |
-| ff_hot | 78.96 % | 83.79 % | 4.83 | 3.375 V | 3.449 V | 59.9 deg | 238 uA |
+| tt | 73.64 % | 73.99 % | 0.36 | 3.381 V | 3.441 V | 60.4 deg | 716 uA |
+| ss_cold | 73.36 % | 72.76 % | 0.60 | 3.426 V | 3.465 V | 59.0 deg | 819 uA |
+| ff_hot | 73.28 % | 74.20 % | 0.92 | 3.342 V | 3.424 V | 61.5 deg | 683 uA |
 
-These come from the sign-off run of the issue 15 landing in the run table, at a maximum step of 0.5 ns. The row passes at every corner, at ss_cold by 0.09 points only. The 0.1 ns run of the same benches gave 4.49, 4.79 and 4.68 points, because its PCE is 0.13 to 0.16 points higher. The model reads high everywhere, because it leaves out what the active diodes lose while they switch: the drivers' shoot-through current, the delay of each comparator's turn-on, during which the PMOS body diode carries the current, and the charge on the drains of the driver and passive devices at each PMOS gate. On the rectifier extracted with wire resistance (`make wire-study`, tt, 0.1 ns, see the run table) the model reads 5.55 points high, because its path holds only the switches and the source, and the wiring costs another point of PCE. That run is listed as `misses:pce_hand_model_wire`, and its recorded inputs are a unit case. An earlier version of the model that took the mean of the on and off gate capacitances over the whole swing, and no gain stages, read 4.81, 5.31 and 4.83 points high. A comparator offset of 50 or 100 mV, added to that model as a turn-on threshold in a run outside the repository, moved its PCE by 0.1 and 0.2 points and its VDC by 2 and 8 mV, so the offset is not what the model misses.
+These come from the sign-off run of the issue 16 landing at a maximum step of 0.5 ns. Before this landing the model took the supply current at 3.3 V whatever the input and held no wiring, and it read 4.62 to 4.91 points high. On the log recorded from the wire-resistance run of the rectifier before this landing (tests/cases/pce_hand_wire_log.json, with its one current held over the whole table) the model now reads 4.68 points high, against 5.55 before. At 5 V peak into 1 kOhm (`signoff sim signoff/frontend.toml bridge --at peak=5`, outside CI) it reads 1.41 and 1.72 points off at tt and ss_cold and 10.70 points low at ff_hot, where the table's one comparator on all the time overstates the fold's load most.
 
-`make characterise` runs the bridge bench with `signoff sim` at tt over load and input peak, at the benches' 0.5 ns, and writes the characterisation table (`doc/characterisation.md`). In its run of the issue 15 landing (2 min 33 s on three cores) the model reads 1.9 to 8.8 points high at 4 and 5 V peak. It stays within the 5-point band at 4 V peak from 0.3 to 1 kOhm and at 5 V peak up to 0.5 kOhm. It misses the band in two places.
-
-- At 3 V peak the active diodes never take over, because the control rail's VDC detector trips below the drivers-ready level (third review T1). The bridge runs passive at 30.7 to 59.7 % PCE, and the model, which assumes working diodes, reads 18 to 52 points high. This is a fault of the drivers, which the issue "Active diodes over the whole input range" takes up.
-- At 5 V peak into 1 and 1.3 kOhm (6.9 and 8.8 points), and at 4 V into 1.3 kOhm (5.5 points), the output power is small against the switching losses that the model leaves out, and the drivers' supply current, which the model takes at VDC = 3.3 V, rises with VDC.
-
-Before the control rail the same sweep gave 1.5 to 8.9 points, and at 3 V peak into 0.3 and 0.5 kOhm the misses (8.9 and 6.2 points) came from the on-resistance, which the model takes with 3.3 V on the gate while the PMOS gates then swung only to VDC.
+`make characterise` runs the bridge bench with `signoff sim` at tt over load and input peak, at the benches' 0.5 ns, and writes the characterisation table (`doc/characterisation.md`). In its run of the issue 16 landing (3 min 27 s, three runs at a time) the model reads 0.25 to 9.42 points off over the whole sweep of 3 to 5 V peak and 0.3 to 1.3 kOhm. It stays within the 5-point band everywhere except at 3 V peak into 0.3 and 0.5 kOhm (9.42 and 5.95 points high), where VDC is near 2 V, the turn-off is slow and the drivers' switching losses, which the model leaves out, are large against the output. Those two points are a unit case, listed as `misses:pce_hand_model_3v`. At 3 V peak the active diodes now take over, where before this landing the bridge ran passive and the model read 18 to 52 points high.
 
 The unit cases in `tests/test_pce_hand.py` compare the model with an operating point worked by hand in the test's comments (4 V peak, 29 Ohm, 1 kOhm and no ripple, 90.078 %), check the conduction angle either side of the load at which VDC falls through half the peak, swap unequal switches and gates, and feed the post script a recorded log of the ff_hot run with figures missing, garbled or repeated.
 
@@ -265,7 +285,7 @@ The extracted 64 mOhm is 20 % above the hand figure, because the hand calculatio
 
 The extraction gives each switch's wiring Magic's typical sheet and contact resistances at every corner, so the row switch_metal_share sees only the bare device change. The kit's resistor corners and temperature coefficients move the wiring as well. `pewter.analysis.wiring` scales each kind of wiring from its extracted value to a corner by the ratio of the kit's corner value to its typical value (rcn, rcp, rcl1, rcvia, rm1, rm2, rl1, rdn_hv and rdp_hv in the kit's resistor corner models) and by the temperature coefficients tc1 and tc2 of the kit's resistor models, taken about their 30 C characterisation temperature. ss_cold takes the high resistor corner at -40 C and ff_hot the low one at 85 C, as the specification's corners do.
 
-The wiring at tt was split into its parts by hand from the drawn geometry: each strip's 29 licon, 27 mcon and 15 via1 cuts, its metal1 strip and the metal2 bars. The li and the 5 V diffusion between the cuts and the device were read from re-extractions of the switch, run once outside the repository, with one kind of resistance scaled at a time. The parts add up to 1.69 Ohm for the NMOS switch and 2.39 Ohm for the PMOS switch, against 1.66 and 2.37 Ohm extracted. The recorded parts are in `tests/cases/switch_wiring.json`.
+The wiring at tt was split into its parts by hand from the drawn geometry: each strip's 29 licon, 27 mcon and 15 via1 cuts, its metal1 strip and the metal2 bars. The li and the 5 V diffusion between the cuts and the device were read from re-extractions of the switch, run once outside the repository, with one kind of resistance scaled at a time. The parts add up to 1.69 Ohm for the NMOS switch and 2.39 Ohm for the PMOS switch, against 1.66 and 2.37 Ohm extracted. The recorded parts are in `pewter/analysis/switch_wiring.json`, from which the hand analysis of PCE takes each switch's wiring at the corner.
 
 | Part at tt | NMOS | PMOS | Factor at ss_cold | Factor at ff_hot |
 |---|---|---|---|---|
@@ -290,21 +310,24 @@ Both switches exceed the 20 % limit at ss_cold by hand, the NMOS switch by a wid
 
 ## Performance
 
-The figures below come from the sign-off run of the issue 15 landing in the run table, on the extracted rectifier and control rail (capacitance only) at a maximum step of 0.5 ns, with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. Each bench runs 55 cycles and takes its figures over the last 20. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC.
+The figures below come from the sign-off run of the issue 16 landing in the run table, on the extracted rectifier and control rail (capacitance only) at a maximum step of 0.5 ns, with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. Each bench runs 55 cycles and takes its figures over the last 20. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC.
 
 | Bench | Corner | PCE | VCE | Mean VDC | Peak VDC | Drift |
 |---|---|---|---|---|---|---|
-| bridge (4 V peak, 1 kOhm) | tt | 79.55 % | 85.37 % | 3.415 V | 3.645 V | 0.0068 % |
-| bridge | ss_cold | 79.47 % | 86.28 % | 3.451 V | 3.673 V | 0.0043 % |
-| bridge | ff_hot | 78.96 % | 84.39 % | 3.375 V | 3.631 V | 0.0028 % |
-| heavy (4 V peak, 0.3 kOhm) | tt | 75.01 % | 71.88 % | 2.875 V | 3.359 V | 0.031 % |
-| heavy | ss_cold | 76.78 % | 74.14 % | 2.966 V | 3.420 V | 0.0008 % |
-| heavy | ff_hot | 73.69 % | 70.15 % | 2.806 V | 3.331 V | 0.0004 % |
+| bridge (4 V peak, 1 kOhm) | tt | 73.64 % | 84.53 % | 3.381 V | 3.623 V | 0.053 % |
+| bridge | ss_cold | 73.36 % | 85.64 % | 3.426 V | 3.655 V | 0.020 % |
+| bridge | ff_hot | 73.28 % | 83.54 % | 3.342 V | 3.605 V | 0.18 % |
+| heavy (4 V peak, 0.3 kOhm) | tt | 72.35 % | 71.21 % | 2.848 V | 3.357 V | 0.013 % |
+| heavy | ss_cold | 73.87 % | 73.38 % | 2.935 V | 3.405 V | 0.0082 % |
+| heavy | ff_hot | 71.28 % | 69.64 % | 2.786 V | 3.339 V | 0.14 % |
+| bridge at 5 V peak, 1 kOhm (outside CI) | tt | 70.70 % | 84.76 % | 4.238 V | 4.567 V | 0.013 % |
+| same | ss_cold | 69.73 % | 85.56 % | 4.278 V | 4.592 V | 0.0012 % |
+| same | ff_hot | 70.51 % | 83.78 % | 4.189 V | 4.547 V | 0.029 % |
 
-At 0.1 ns the same decks give 0.04 to 0.16 points more PCE (79.68, 79.60 and 79.11 % at 1 kOhm). Before the control rail the bridge bench gave 80.97, 80.90 and 80.50 % PCE and 85.60, 86.22 and 84.76 % VCE at 0.1 ns. The rail's detectors and keepers now draw 51, 64 and 46 uA from VDC at 3.3 V (`hand_rail_ua` of the bridge bench's operating point in the same run), which costs 0.9 to 1.4 points of PCE.
+The 5 V rows come from `signoff sim signoff/frontend.toml bridge --at peak=5` on the same cells. Before this landing the bridge bench gave 79.55, 79.47 and 78.96 % PCE and 85.37, 86.28 and 84.39 % VCE. PCE fell by about 6 points, because the drivers' supply current rises with VDC (Hand analysis) and at 3.3 V is 441 to 495 uA with one comparator on, against 108 uA before. That current is what buys the turn-off at 2.5 V peak (Input range). At 5 V peak the supply current costs more still, and PCE there is 69.7 to 70.7 %.
 
-pce_bridge (at least 65 %) and vce_bridge (at least 80 %) pass at every corner, and the stretch row pce_heavy (at least 65 %) is met too. The plan aims for 75 % PCE and 85 % VCE at 1 kOhm. PCE keeps that margin everywhere, but VCE at ff_hot falls 0.61 points short of it. With ideal comparators of 1 ns delay the feasibility study `ideal_comparator.sp` gives 3.44 V at ff and 85 C (86 %) with the same switches, so the extracted rectifier loses about 50 mV to its active diodes and its wiring capacitance. None of the bias currents and offsets in the table of [Active diodes](#active-diodes) gains that back at ff_hot without losing more at the other corners, and wider switches are the lever left. Before the active diodes the same rectifier gave 36.1 to 36.7 % PCE and 70.3 to 72.7 % VCE, because its passive PMOS gates let current flow back from C_top into the coil.
+pce_bridge (at least 65 %) and vce_bridge (at least 80 %) pass at every corner, and the stretch row pce_heavy (at least 65 %) is met too. The plan aims for 75 % PCE and 85 % VCE at 1 kOhm. PCE now falls 1.4 to 1.7 points short of that aim, and VCE at tt and ff_hot 0.5 and 1.5 points short. With ideal comparators of 1 ns delay the feasibility study `ideal_comparator.sp` gives 3.44 V at ff and 85 C (86 %) with the same switches, so the extracted rectifier loses about 80 mV to its active diodes and its wiring capacitance. A bias that does not rise with VDC, for which the front end's reference is the natural source, would win back most of the lost PCE. Before the active diodes the same rectifier gave 36.1 to 36.7 % PCE and 70.3 to 72.7 % VCE, because its passive PMOS gates let current flow back from C_top into the coil.
 
-The PCE is computed twice. The deck measures it from behavioural power nodes, and `benches/pce_from_load.py` recomputes it with NumPy from the load energy and the source energy in the raw waveforms of the same run. The two agree within 0.023 points at every corner in the same run (row pce_load_energy, at most 1 point).
+The PCE is computed twice. The deck measures it from behavioural power nodes, and `benches/pce_from_load.py` recomputes it with NumPy from the load energy and the source energy in the raw waveforms of the same run. The two agree within 0.020 points at every corner in the sign-off run of the issue 16 landing (row pce_load_energy, at most 1 point).
 
-The faults of the plan that concern the bridge are patches in `tests/faults/`, run by every sign-off. `bridge_tenth_width` draws the switches at a tenth of their width in the layout and the schematic, and pce_bridge catches it (54.8 to 57.6 % in the sign-off run of the issue 15 landing). `cross_gates.patch` swaps the NMOS cross-coupling in the layout only, so that each NMOS gate meets its own drain. LVS catches it as `cross_gates_lvs`, and pce_bridge catches it as `cross_gates_pce` (4.3 to 6.1 % in the same run).
+The faults of the plan that concern the bridge are patches in `tests/faults/`, run by every sign-off. `bridge_tenth_width` draws the switches at a tenth of their width in the layout and the schematic, and pce_bridge catches it (53.1 to 54.0 % in the sign-off run of the issue 16 landing; the hand analysis leaves its figures out there, because the wiring record holds no such switches). `cross_gates.patch` swaps the NMOS cross-coupling in the layout only, so that each NMOS gate meets its own drain. LVS catches it as `cross_gates_lvs`, and pce_bridge catches it as `cross_gates_pce` (5.9 to 6.1 % in the same run).

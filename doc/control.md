@@ -9,7 +9,7 @@ The cell `control` makes the control rail VCTL for the active diodes and, later,
 | VCTL | supply out | Control rail, with its own storage |
 | VSS | ground | Substrate and return |
 | EN | digital in | Sequence input in the VCTL domain, later from the POR sequence |
-| RDY | digital out | Enable of the active diodes: EN and VCTL above the drivers-ready level |
+| RDY | digital out | Enable of the active diodes. It rises once VCTL is above the drivers-ready level and VDC above its own condition, and it stays high until EN falls |
 
 The benches wire `control` beside `rectifier` (`benches/bridge_circuit.inc`): RDY drives the rectifier's EN, and the bench drives the control cell's EN. The front end's top cell will make the same connection.
 
@@ -24,56 +24,62 @@ OFF rises when VCTL or VDC is high:
 | Detector | Level | Action |
 |---|---|---|
 | Regulation (r1 to r3, rl, rn, rp) | three PMOS diodes and an NMOS diode from VCTL | stops the pump, so that VCTL stays below the oxide's rating at intermediate input |
-| VDC (v1, vl, vn, vp) | a PMOS diode and an NMOS diode from VDC | stops the pump and closes mv, which ties VCTL to VDC |
+| VDC (v1, vl, vn, vp, vh) | a PMOS diode and an NMOS diode from VDC, with hysteresis | stops the pump and closes mv, which ties VCTL to VDC |
 
-With VDC above its detector's level, VCTL is VDC less the drop across mv. At 4 V and 5 V peak the active diodes therefore run from VDC as before, and the pump itself draws nothing. mo, a PMOS diode from VDC with its body on VCTL, is the OR of the plan. It lifts VCTL from VDC before the pump starts, and it blocks current from VCTL back into VDC.
+With VDC above its detector's trip, VCTL is VDC less the drop across mv. At 4 V and 5 V peak the active diodes therefore run from VDC, and the pump itself draws nothing. mo, a PMOS diode from VDC with its body on VCTL, is the OR of the plan. It lifts VCTL from VDC before the pump starts, and it blocks current from VCTL back into VDC.
 
-## Drivers-ready level
+## Detector levels
 
-d1 (a PMOS diode) and dl (a long NMOS whose gate is VCTL) set a node that rises once VCTL passes a PMOS threshold and the current of dl. dn and dp invert it, and dh adds hysteresis. RDY is EN and the detector's output. The level tracks the thresholds of the corner, as the comparators' own minimum supply does.
+The VDC detector and the drivers-ready detector are the same circuit. Each is a PMOS diode and a long NMOS diode in series from the sensed rail, whose current an NMOS mirror compares with a long PMOS pull-up. The ready detector (d1, dl, dn, dp) senses VCTL and its pull-up runs from VCTL. The VDC detector (v1, vl, vn, vp) senses VDC, and its pull-up runs from VDC too, so that its trip does not move with VCTL. Its mirror vn is about a third as strong as dn, so it needs more current in its diodes and trips above the ready level at every corner, with the thresholds of the corner in both. vh doubles the VDC detector's pull-up until it trips, which gives it hysteresis. Without vh the pump and the tie took turns at 2.5 V peak and tt, because VDC rose by 0.2 V whenever the pump ran, and VCTL swung between 2.6 and 3.1 V with a period of 1.3 us (schematic run). The VDC detector's output reaches VCTL through a cross-coupled level shifter (vip, vin, vx, vz, vy, vw), because a ratioed stage from VCTL moved the trip by 0.7 V between VCTL at VDC and at 5 V.
 
-At power-up every node of the logic starts at VSS, and below a PMOS threshold on VCTL no gate is defined. Two measures keep the defaults safe. PMOS capacitors from VCTL (rc, dc and gc) pull the inverted nodes up with VCTL, and the keepers rk and ok, whose gates are VDC, hold OFF and RDY low while VCTL is too low for any PMOS to turn on. Without the keepers, schematic versions started with OFF high, so the pump never ran, and with RDY high, so the comparators loaded VCTL at about 1 V.
+The comparators take their bias from VDC (Bridge power stage and storage capacitor, Active diodes), so a high VCTL alone does not make them ready. um, a PMOS from VDC, against un, a long NMOS from VCTL, gives vm, and dm, in series with dn, lets the ready detector pass only while VDC is above a PMOS threshold by a margin. At 1.5 V peak and ss_cold this holds the active diodes off, because there the comparators would starve and the switches stay off, and VDC fell to 0.83 V with 10 kOhm on VDC, against 1.34 V from the passive drive (schematic runs of the hand-over bench).
 
-## Minimum supply of the active diodes
+RDY is latched. The set input is the ready detector's output, and the latch (gp1 to gp3, gn1 to gn3) holds RDY high until EN falls. At power-up every node of the logic starts at VSS, and below a PMOS threshold on VCTL no gate is defined. PMOS capacitors from VCTL (rc, dc, gc and vt) pull the inverted nodes up with VCTL, a PMOS capacitor from VDC (vc) pulls the VDC detector's node up with VDC, and the keepers rk, ok and gk hold OFF, RDY and the latch's set input low while VCTL is too low for any PMOS to turn on.
 
-The study `doc/studies/min_supply.sp` runs the extracted rectifier at ss_cold with VCTL forced, 1.5 V peak into 10 kOhm, and the active diodes enabled at 1 us. It prints the turn-off delays as the bridge bench measures them (`benches/turnoff.inc`, which `run_study.sh` copies into the run folder), and the table gives P1's.
+The `levels` bench (`benches/levels.sp`) ramps the extracted control cell slowly with the coil idle, each ramp from a zero state. VCTL rises to 6 V with VDC at 1.6 V for the ready level and the regulation trip. Then VDC rises to 4 V and falls to 1 V with VCTL 0.3 V above it, and rises again under a VCTL of 5 V, for the VDC trip. Each level is read where its detector's output crosses half of its supply. `trip_margin_v` is the lower of the two rising VDC trips less the ready level (row levels_order, at least 0.1 V). `tests/test_levels.py` runs the deck on a stand-in cell with known levels, with the trip either side of the row's 0.1 V and the lower trip in either sweep. These figures come from `signoff sim signoff/frontend.toml levels` on the extracted cell of this landing.
 
-| VCTL | Turn-off delay of P1 | Mean VDC |
-|---|---|---|
-| 1.8 V | 3.82 ns | 1.240 V |
-| 2.0 V | 1.19 ns | 1.240 V |
-| 2.2 V | -1.09 ns | 1.209 V |
-| 2.4 V | not measured, the gate never crosses | 1.130 V |
-| 2.6 V | not measured | 0.951 V |
-| 2.8 V | not measured | 0.477 V |
-| 3.3 V | not measured | 0.476 V |
+| Level | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Drivers-ready level on VCTL | 1.809 V | 2.161 V | 1.486 V |
+| VDC trip, rising, VCTL 0.3 V above VDC | 2.089 V | 2.425 V | 1.778 V |
+| VDC trip, rising, VCTL at 5 V | 2.090 V | 2.425 V | 1.779 V |
+| VDC trip, falling | 1.708 V | 2.114 V | 1.202 V |
+| Trip less ready level (levels_order) | 0.280 V | 0.264 V | 0.292 V |
+| Regulation trip on VCTL | 4.555 V | 5.334 V | 3.848 V |
 
-By linear interpolation the delay reaches 2 ns at 1.94 V, so that is the comparators' minimum supply at ss_cold. The study also shows an upper limit, which the plan did not foresee. From 2.4 V up the active diodes pull VDC down, to 0.48 V at 2.8 V. The likely cause is the first gain stage. It runs from VCTL, but its input, the comparator's output, only rises to the AC node, which is near VDC. Once VCTL is more than a PMOS threshold above VDC, that stage's PMOS stays on, and the switch is no longer turned off in time. A ratioed first stage (PMOS 2.4/1 um against NMOS 8.8/0.5 um) and a wider input pair (17.6 um) removed the collapse in schematic runs. In a sign-off run they slowed the turn-off at 4 V peak to 2.1 to 3.6 ns, PCE fell to 78.5, 79.8 and 76.9 %, and pce_hand_model failed at 6.0 to 7.9 points. The drawn sizes are therefore those of the active diodes before the rail. The runs were made with `doc/studies/run_study.sh` on the rectifier that the control rail's final sign-off run in the run table (Sign-off runs and their cost, Whole runs) extracted.
+The regulation trip lies above 5 V at ss_cold (third review T4), which the issue "Control rail at 1.5 V peak and its stress at 5 V" takes up. The falling trip at ff_hot is 0.58 V below the rising one, so after VDC has once passed 1.78 V the pump stays stopped down to 1.20 V.
+
+## Drivers against VCTL
+
+Below the VDC trip VCTL lies above VDC, by up to the input peak, so the active diodes must work for any VCTL from the ready level to 5 V whatever VDC is (fourth review U3). The study `doc/studies/forced.sp` holds VCTL with a source and runs the rectifier alone. Run it with `make study-config` and then `signoff sim build/study/frontend_study.toml forced --schematic --at vctl=2.4,3,4,5 --at peak=2.5,3.5 --at rload=1k`. On the schematics of the drawn drivers the turn-off delay at 2.5 V peak into 1 kOhm stays within 0.68 to 0.91 ns for VCTL from 2.4 to 5 V at every corner, and at 3.5 V peak within -1.47 to -0.37 ns, and mean VDC moves by at most 30 mV over VCTL. The drivers before this landing lost the switch altogether at 1.5 V peak with VCTL at 2.8 V and above. The extracted cells are slower by 0.4 to 2 ns at low VDC (Bridge power stage and storage capacitor, Turn-off delay).
 
 ## Results
 
-The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V peak for 95 cycles (7.0 us) and at 5 V peak for 60 cycles (4.4 us). At 1.5 V peak VCTL settles within 85 cycles at ss_cold, and at 5 V peak within 45 cycles at every corner. EN is high from the start, so RDY follows the drivers-ready level. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only, for 95 cycles. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V, and `vctl_drift_pct` is the change of mean VCTL between the last two 20-cycle windows (rows rail_settled and handover_settled, at most 0.5 %). The rail bench keeps a maximum step of 0.1 ns, because at 0.5 ns its lowest VCTL moves by up to 19 mV (run table, Maximum step). The hand-over bench runs at 0.5 ns. The figures below come from the 0.1 ns runs of the run table's step comparison (`signoff sim`, issue 15), which the sign-off run of the same landing repeats for the rail bench.
+The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V peak for 95 cycles (7.0 us) and at 5 V peak for 60 cycles (4.4 us). EN is high from the start, so RDY follows the detectors. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only, for 95 cycles. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V, `rdy_rises` counts RDY's rises through that level after a fall below it less a fifth of VCTL, and `vctl_drift_pct` is the change of mean VCTL between the last two 20-cycle windows. The rail bench keeps a maximum step of 0.1 ns and the hand-over bench 0.5 ns (run table, Maximum step). The figures come from the sign-off run of the issue 16 landing.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| Mean VCTL at 1.5 V peak, last 20 cycles | 2.386 V | 2.724 V | 2.229 V | |
-| Lowest VCTL at 1.5 V peak, last 20 cycles | 2.172 V | 2.706 V | 2.175 V | rail_vctl, at least 2.4 V, missed |
-| Change of mean VCTL at 1.5 V peak | 0.40 % | 0.0001 % | 0.00001 % | rail_settled, at most 0.5 % |
-| Enable at 1.5 V peak | 1.21 us | never | 0.68 us | rail_enable, at most 20 us, missed |
-| VDC over the cycle before the enable | 1.312 V | | 1.247 V | |
-| Lowest VDC from one cycle after the enable | 1.208 V | | 1.242 V | |
-| Highest VCTL at 5 V peak | 4.586 V | 4.543 V | 4.620 V | rail_clamp, at most 5 V |
-| Hand-over case, mean and lowest VCTL over the last 20 cycles | | 2.691 V and 2.673 V, never enabled | | handover_hold, at least 0.99 V, missed |
+| Mean VCTL at 1.5 V peak, last 20 cycles | 2.156 V | 2.584 V | 2.002 V | |
+| Lowest VCTL at 1.5 V peak, last 20 cycles | 2.116 V | 2.559 V | 1.952 V | rail_vctl, at least 2.4 V, missed |
+| Change of mean VCTL at 1.5 V peak | 0.0002 % | 0.00004 % | 0.065 % | rail_settled, at most 0.5 % |
+| Enable at 1.5 V peak | 0.87 us | never | 0.57 us | rail_enable, at most 20 us, missed |
+| RDY's rises at 1.5 V peak | 1 | 0 | 1 | rail_rdy, exactly 1, missed at ss_cold |
+| VDC over the cycle before the enable | 1.297 V | | 1.240 V | |
+| Lowest VDC from one cycle after the enable | 1.051 V | | 0.996 V | |
+| Highest VCTL at 5 V peak | 4.516 V | 4.518 V | 4.486 V | rail_clamp, at most 5 V |
+| RDY's rises at 5 V peak | 1 | 1 | 1 | rail_rdy |
+| Hand-over case, mean and lowest VCTL over the last 20 cycles | | 2.548 V and 2.525 V, never enabled | | handover_hold, at least 0.99 V, missed |
+| Hand-over case, change of mean VCTL | | 0.00001 % | | handover_settled, at most 0.5 % |
 
-The change of mean VCTL at tt is the chatter of RDY (third review T3), and it differs between the 0.1 ns run (0.40 %) and the 0.5 ns run (0.84 %). At 4 V peak the VDC detector ties VCTL to VDC, so the bridge rows are judged with the active diodes on the rail as at high input (Bridge power stage and storage capacitor, Performance). The rail's detectors and keepers draw 51.5, 64.1 and 46.1 uA from VDC at 3.3 V with RDY high at tt, ss_cold and ff_hot. These are `hand_rail_ua` of the bridge bench's operating point (`benches/hand_op.sp`) in the sign-off run of the issue 15 landing. The same operating point measures the active diodes and the rail together at 159.3, 186.9 and 148.1 uA (`hand_quiescent_ua`).
+RDY no longer chatters (third review T3). At tt and 1.5 V peak it had 14 edges in 8 us before the latch, and it rises once at every point where it rises at all. At 4 V peak the VDC detector ties VCTL to VDC, so the bridge rows are judged with the active diodes on the rail as at high input (Bridge power stage and storage capacitor, Performance).
 
-The control rail's figures for the brown-out rule (Rules for the blocks not yet built, POR and brown-out) are these. At 4 V peak VCTL equals VDC less the drop across mv. C_ctl is 21.9 pF nominal. I_ctl is the active diodes' current and the rail's own, 159, 187 and 148 uA at 3.3 V at tt, ss_cold and ff_hot (the hand analysis's operating point). The detector and the PGOOD logic are not built, so their minimum supply is not known yet. With that I_ctl, C_ctl alone would droop 2.4 V in 328 ns, so the brown-out detector will need its own supply or a much smaller load.
+The control rail's figures for the brown-out rule (Rules for the blocks not yet built, POR and brown-out) are these. At 4 V peak VCTL equals VDC less the drop across mv. C_ctl is 21.9 pF nominal. I_ctl is the active diodes' current and the rail's own, 509, 579 and 484 uA at 3.3 V at tt, ss_cold and ff_hot with one comparator on (the hand analysis's operating point). The detector and the PGOOD logic are not built, so their minimum supply is not known yet. With that I_ctl, C_ctl alone would droop 2.4 V in about 100 ns, so the brown-out detector will need its own supply or a much smaller load.
 
 ## What is not met
 
-At 1.5 V peak the pump cannot hold VCTL with the active diodes running. The diodes draw 63 uA from VCTL at 2.0 V at ss_cold (the minimum-supply study, `ictl_ua`), of which the two switches' gates take about 25 uA by hand (0.46 pF each when on, swung to 2.0 V at 13.56 MHz), while the pump's swing is only the AC node's 1.4 V and its switches see a gate drive of VCTL less VDC, near the PMOS threshold at ss_cold. At ss_cold the unloaded VCTL of 2.71 V stays below the drivers-ready level, so the bridge stays passive and VDC holds, but rail_enable and the hand-over case are not reached. At tt the diodes take over at 1.2 us and VCTL sags to 2.17 V. VDC falls from 1.31 V to 1.21 V, which stays above the POR's falling threshold. At ff_hot VCTL sags to 2.18 V and VDC holds. rail_vctl, rail_enable and handover_hold are binding rows, and the pending list names each with the figure above until the pump and the drivers are redesigned.
+At 1.5 V peak the pump cannot hold VCTL at 2.4 V with the active diodes running (2.12 V at tt and 1.95 V at ff_hot). At ss_cold the comparators cannot run at the passive VDC (about 1.3 V against a PMOS threshold of 1.20 V), because their bias comes from VDC, so RDY waits for VDC and the bridge stays passive. Then rail_enable, rail_rdy and the hand-over case are not reached, and VDC holds at the passive bridge's level. The issue "Control rail at 1.5 V peak and its stress at 5 V" takes up the pump. rail_vctl, rail_enable, rail_rdy and handover_hold are listed with the figures above.
 
-These schematic versions were run at the three corners at 1.5 V peak (decks outside the repository, not kept). None reached 2.4 V with the diodes running.
+These schematic versions of the pump were run at the three corners at 1.5 V peak (decks outside the repository, not kept). None reached 2.4 V with the diodes running.
 
 | Version | Result at 1.5 V peak |
 |---|---|
@@ -84,6 +90,6 @@ These schematic versions were run at the three corners at 1.5 V peak (decks outs
 | Drivers' pull-up on VDC, which takes the gate charge off VCTL | VDC fell to 1.15 to 1.20 V |
 | Pump regulated to VDC plus a PMOS threshold | VCTL 1.3 to 2.0 V mean, turn-off delay 2.7 to 8.8 ns |
 
-A fix needs both a stronger pump and a comparator whose first stage accepts a supply well above VDC. A level shifter after the common-gate stage, and pump switches with boosted gates, are the next steps. The enable pulse of P2's body diode at the hand-over (Bridge power stage and storage capacitor, Injection) is also still open, because RDY starts the bias and releases the passive drive at the same time.
+The last two rows were run with the drivers before this landing, whose first gain stage failed with VCTL well above VDC.
 
-`make characterise` and `make injection-study` were not run again with the control rail, so the characterisation table and the injection table describe the rectifier before it. Both now take the control rail's netlist with the rectifier's.
+`make injection-study` was not run again, so the injection table describes the rectifier before the control rail, and the pulse that P2's body diode carried at the enable was not measured again after the comparators' bias was moved ahead of the passive drive's release.

@@ -131,7 +131,14 @@ The bench `startup_high` applies 5 V peak to a zero state with VLOAD open. `boot
 
 ## Running the studies
 
-Each study runs through `doc/studies/run_study.sh`, which makes a folder for the run, copies in the corner file and the bridge bench's `turnoff.inc`, includes the netlist, writes a `.spiceinit` for one ngspice thread, and replaces any value on the deck's first `.param` line. The corner files `corner_tt.inc`, `corner_ss_cold.inc` and `corner_ff_hot.inc` hold the kit's tt, ss and ff sections with the resistor and capacitor corners swapped in (high for ss_cold, low for ff_hot), as signoff does. For example:
+The studies of the drivers and the control rail (`forced.sp`, `drivers_op.sp`, `vdc_detector.sp` and `handover_probe.sp`) are benches of `doc/studies/studies.toml` and run through `signoff sim`. `make study-config` appends them to a copy of `signoff/frontend.toml` in `build/study/`, for example:
+
+```
+make study-config
+signoff sim build/study/frontend_study.toml forced --schematic --corner ss_cold --at vctl=2.4,5 --at peak=2.5
+```
+
+The older studies below run through `doc/studies/run_study.sh`, which keeps its own copy of signoff's corner settings and makes a folder for the run, copies in the corner file and the bridge bench's `turnoff.inc`, includes the netlist, writes a `.spiceinit` for one ngspice thread, and replaces any value on the deck's first `.param` line. The corner files `corner_tt.inc`, `corner_ss_cold.inc` and `corner_ff_hot.inc` hold the kit's tt, ss and ff sections with the resistor and capacitor corners swapped in (high for ss_cold, low for ff_hot), as signoff does. For example:
 
 ```
 signoff extract signoff/frontend.toml rectifier

@@ -4,19 +4,19 @@ The front-end sign-off must end within 40 minutes on a 2-core machine, faults in
 
 ## Measured rate
 
-Every transient bench holds the extracted `rectifier` and `control` cells (capacitance only). With the active diodes and the control rail they hold 452 transistor fingers in the rectifier. The times below are the wall time of each ngspice run, from the writing of its deck to the end of its log, in the sign-off run of the issue 15 landing (`signoff run signoff/frontend.toml -j 6` on an 8-core machine with nothing else running, 6 min 25 s in all). Each run had a core of its own.
+Every transient bench holds the extracted `rectifier` and `control` cells (capacitance only). The times below are the wall time of each ngspice run, from the writing of its deck to the end of its log, in the sign-off run of the issue 16 landing (`signoff run signoff/frontend.toml -j 7` on an 8-core machine with nothing else running, 8 min 19 s in all). Each run had a core of its own.
 
 | Bench | Maximum step | Simulated time | Wall time per run | Rate |
 |---|---|---|---|---|
-| bridge (4 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 33 to 64 s | 8 s per us at tt and ss_cold |
-| heavy (4 V peak, 0.3 kOhm) | 0.5 ns | 4.06 us | 31 to 50 s | 7 s per us at tt and ss_cold |
-| passive (1.5 V peak, open) | 0.5 ns | 60 cycles, 4.42 us | 26 s | 6 s per us |
-| handover (1.5 V peak, 10 kOhm, ss_cold) | 0.5 ns | 95 cycles, 7.01 us | 41 s | 6 s per us |
-| rail at 1.5 V peak | 0.1 ns | 95 cycles, 7.01 us | 174 to 177 s | 25 s per us |
-| rail at 5 V peak | 0.1 ns | 60 cycles, 4.42 us | 126 to 212 s | 28 to 48 s per us |
+| bridge (4 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 47 to 79 s | 12 to 19 s per us |
+| midrange (2.5, 3 and 3.5 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 44 to 51 s | 11 to 13 s per us |
+| handover (1.5 V peak, 10 kOhm, ss_cold) | 0.5 ns | 95 cycles, 7.01 us | 58 s | 8 s per us |
+| rail at 1.5 V peak | 0.1 ns | 95 cycles, 7.01 us | 243 to 266 s | 35 to 38 s per us |
+| rail at 5 V peak | 0.1 ns | 60 cycles, 4.42 us | 178 to 234 s | 40 to 53 s per us |
+| levels (slow ramps, 10 ns step) | 10 ns | 122 us | 5 to 6 s | |
 | esr (one AC point) | | | 2 to 3 s | |
 
-Loading the kit's models and the netlist takes 1 to 3 s of each run. The ff_hot runs of bridge and heavy, and the rail's run at ff_hot and 5 V peak, took longer than the other runs of their bench, and the cause was not looked into. The bridge bench's post scripts, with the operating point of the hand analysis, take 2 to 3 s. Before this landing the operating point and its second copy of the drivers sat in the transient and made a bridge run about twice as long: 68 to 78 s against 35 to 39 s for the heavy bench, in a `signoff sim` run of the earlier 60-cycle decks at 0.5 ns with eight runs on the 8-core machine.
+The drivers now hold 60 devices in `drivers`, against 42 before this landing, and the rail bench's runs grew by about a third. The bridge bench's post scripts, with the operating point and its DC sweep of the supply table, take 2 to 3 s.
 
 ## Maximum step
 
@@ -69,8 +69,10 @@ The rows above predate the active diodes. With them, the bridge bench on the rec
 | control rail | bridge | wire resistance, 13978 resistors | 78.62 % | 84.02 % | 3.361 V | 5.55 |
 | control rail | heavy | capacitance only (same) | 75.05 % | 71.88 % | 2.875 V | |
 | control rail | heavy | wire resistance | 72.80 % | 69.71 % | 2.789 V | |
+| active diodes over the input range (issue 16) | bridge | capacitance only (sign-off run) | 73.64 % | 84.53 % | 3.381 V | 0.36 |
+| active diodes over the input range (issue 16) | bridge | wire resistance | 72.68 % | 83.18 % | 3.327 V | 1.31 |
 
-The control-rail rows come from `signoff sim` on the wire-study copy of `signoff/frontend.toml` at tt, 0.1 ns and 60 cycles, with the operating point still in the transient's deck. The bridge run took 1480 s and the heavy run 1324 s, both at once beside other runs on an 8-core machine. The bridge run's post script failed there, because `benches/pce_hand.py` had just gained its `--op` argument, so model_error_pct was worked out from its log by `tests/test_pce_hand.py`, whose case holds it (listed as `misses:pce_hand_model_wire`). The wiring costs 1.1 points of PCE at 1 kOhm and 2.3 points at 0.3 kOhm, and the hand analysis, which has no wiring in its path, misses its 5-point band.
+The control-rail rows come from `signoff sim` on the wire-study copy of `signoff/frontend.toml` at tt, 0.1 ns and 60 cycles, with the operating point still in the transient's deck. The bridge run took 1480 s and the heavy run 1324 s, both at once beside other runs on an 8-core machine. The bridge run's post script failed there, because `benches/pce_hand.py` had just gained its `--op` argument, so model_error_pct was worked out from its log by `tests/test_pce_hand.py`, whose case holds it The wiring costs 1.1 points of PCE at 1 kOhm and 2.3 points at 0.3 kOhm. The hand analysis then had no wiring in its path and read 5.55 points high. With the wiring and the supply table of the issue 16 landing it reads 4.68 points high on that case. The issue 16 rows come from `make wire-study WIRE_BENCHES=bridge` on the rectifier of that landing, at 0.5 ns and 55 cycles, beside `make characterise` on an 8-core machine. The target exits non-zero there, because the bench prints no in_bridge yet (row bridge_mode, listed), and every other row of the bench was met. The wiring costs 0.96 points of PCE at 1 kOhm, and the hand analysis, which now holds the wiring, reads 1.31 points off.
 
 The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in series with C_top throttled the reverse current of the passive bridge. With the series resistance at 0.064 Ohm the wiring now lowers VDC by 25 mV (0.9 %) at 1 kOhm and by 48 mV (1.8 %) at 0.3 kOhm, and PCE by 0.1 and 0.9 points. Most of that is the wiring of the switches themselves (1.66 Ohm for each NMOS and 2.37 Ohm for each PMOS at tt).
 
@@ -78,6 +80,9 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `signoff run signoff/frontend.toml -j 7`, issue 16 landing (levels and midrange benches, the fold and the latched RDY) | 8 cores | 8 min 19 s | rail 178 to 266 s a run, faults 122 s, drc 184 s |
+| `make characterise` through `signoff sim`, issue 16 landing | 8 cores, beside the wire study | 3 min 27 s | about 50 s a run |
+| `signoff sim signoff/frontend.toml bridge --at peak=5`, issue 16 landing, outside CI | 8 cores | about 1 min | PCE 70.70, 69.73 and 70.51 % at tt, ss_cold and ff_hot |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 15 landing (operating point after the transient, 0.5 ns, shorter benches) | 2 cores (taskset), the other six idle | 17 min 33 s | frontend spec 745 s (rail 119 to 182 s a run, bridge 48 to 81 s, heavy 32 to 67 s, passive 26 s), frontend drc 204 s, frontend faults 157 s, pytest 74 s, primitives 107 s |
 | `make characterise` through `signoff sim`, 12 runs at tt, three at a time, issue 15 landing | 8 cores, beside a CI run on two others | 2 min 33 s | 0.5 ns, about 35 s a run |
 | `signoff run signoff/frontend.toml -j 6`, issue 15 landing | 8 cores | 6 min 25 s | spec 297 s, drc 181 s, faults 87 s, pex 26 s, lvs 19 s |
