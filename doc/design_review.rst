@@ -6,7 +6,7 @@ the first, S1 to S5 of the second, T1 to T5 of the third and U1 to U5 of the
 fourth (Design review of the front-end plan). The first two reviews gave no
 severity, so those rows say "not rated". A finding is closed only when the
 test or run in its last column passes. The figures come from the sign-off run
-of the issue 15 landing in the run table (Sign-off runs and their cost, Whole
+of the issue 16 landing in the run table (Sign-off runs and their cost, Whole
 runs), unless a row names another run. ``signoff/pending`` lists every row
 that is not met yet.
 
@@ -32,17 +32,18 @@ that is not met yet.
      - not rated
      - C_top alone is 110 units of 30 um (200.5 pF nominal). C_bottom, the
        VMID switch and the filtered mode input are not built.
-     - Bridge and heavy benches on the extracted rectifier: PCE 79.55,
-       79.47 and 78.96 % at 1 kOhm. Row vdc_esr: 0.064 Ohm. heavy_mode waits
+     - Bridge and heavy benches on the extracted rectifier: PCE 73.64,
+       73.36 and 73.28 % at 1 kOhm. Row vdc_esr: 0.064 Ohm. heavy_mode waits
        for the mode logic.
    * - R3
      - At ss_cold the control circuits have no headroom on VDC.
      - not rated
      - Auxiliary charge pump on VCTL, built. It holds too little with the
        active diodes running.
-     - Rail bench, row rail_vctl: lowest VCTL 2.172 V at tt and 2.175 V at
+     - Rail bench, row rail_vctl: lowest VCTL 2.116 V at tt and 1.952 V at
        ff_hot against 2.4 V. Hand-over bench at ss_cold, row
-       handover_hold: never enabled. Both missed and listed.
+       handover_hold: never enabled, because RDY waits for VDC. Both missed
+       and listed.
    * - R4
      - The hand-over at PGOOD collapses VDC before the first strobe.
      - not rated
@@ -103,14 +104,14 @@ that is not met yet.
      - The POR's band lies above the passive bridge's VDC at 1.5 V peak.
      - not rated
      - Nominal rising threshold 1.0 V, falling 0.9 V.
-     - Row passive_por_margin: 190, 272 and 111 mV, met. The doubler case at
+     - Row passive_por_margin: 191, 274 and 113 mV, met. The doubler case at
        the band's upper edge waits for the doubler.
    * - S5
      - No row reads VCTL or the bootstrapped gate.
      - not rated
      - Rows for both at 5.5 V or less.
-     - Row rail_clamp: highest VCTL at 5 V peak 4.59, 4.54 and 4.62 V (0.1 ns
-       run of the run table), met. The other rows wait for their benches.
+     - Row rail_clamp: highest VCTL at 5 V peak 4.52, 4.52 and 4.49 V
+       (sign-off run of the issue 16 landing), met. The other rows wait for their benches.
    * - T1
      - The VDC detector trips 0.36 to 0.58 V below the drivers-ready level,
        so the bridge stays passive from 3 to 3.5 V peak at ss_cold.

@@ -222,26 +222,26 @@ DRC, LVS and extraction pass on `bridge`, `power_path` and `rectifier`, and DRC 
 
 `make injection-study` extracts the rectifier (capacitance only) and runs `benches/injection.py`. The study drives the circuit of the bridge bench for 60 cycles from a zero state at every corner, at 4 V peak into 1 kOhm and into 0.3 kOhm, with the active diodes enabled at 1 us as in the bench, and saves each finger's junction current on its AC node. The steady-state window is the last 20 cycles and the cold-start window the first 20, which holds the enable. The study writes `doc/injection.md`, which gives every switch. The table below gives, for each case, the switch with the larger peak on each row, with the forward voltage at its terminals at that moment and its mean over the window (reverse current counted as zero).
 
-| Case | Corner | NMOS peak | NMOS mean | PMOS peak | PMOS mean |
-|---|---|---|---|---|---|
-| 1 kOhm, steady state | tt | 23.6 pA (N1, 0.23 V) | 1.14 pA | 3.35 nA (P2, 0.54 V) | 21.1 pA |
-| 1 kOhm, steady state | ss_cold | 4.13 pA (N1, 0.21 V) | 0.318 pA | 23.8 pA (P2, 0.53 V) | 1.65 pA |
-| 1 kOhm, steady state | ff_hot | 10.1 nA (N1, 0.24 V) | 459 pA | 234 nA (P2, 0.53 V) | 1.68 nA |
-| 1 kOhm, cold start | tt | 9.6 mA (N2, 0.81 V) | 24.6 uA | 20.5 mA (P2, 1.11 V) | 33.9 uA |
-| 1 kOhm, cold start | ss_cold | 6.0 mA (N2, 0.89 V) | 14.2 uA | 20.5 mA (P1, 1.19 V) | 30.6 uA |
-| 1 kOhm, cold start | ff_hot | 11.9 mA (N2, 0.73 V) | 35.7 uA | 21.4 mA (P2, 1.04 V) | 62.4 uA |
-| 0.3 kOhm, steady state | tt | 4.77 nA (N1, 0.38 V) | 253 pA | 331 nA (P2, 0.70 V) | 2.97 nA |
-| 0.3 kOhm, steady state | ss_cold | 6.84 pA (N1, 0.35 V) | 0.908 pA | 517 pA (P2, 0.68 V) | 5.77 pA |
-| 0.3 kOhm, steady state | ff_hot | 1.82 uA (N1, 0.42 V) | 103 nA | 12.4 uA (P2, 0.70 V) | 201 nA |
-| 0.3 kOhm, cold start | tt | 10.1 mA (N2, 0.81 V) | 27.1 uA | 28.6 mA (P2, 1.14 V) | 62 uA |
-| 0.3 kOhm, cold start | ss_cold | 6.5 mA (N2, 0.89 V) | 15.8 uA | 25.0 mA (P2, 1.20 V) | 34 uA |
-| 0.3 kOhm, cold start | ff_hot | 12.4 mA (N2, 0.73 V) | 40.1 uA | 28.1 mA (P2, 1.06 V) | 95.1 uA |
+| Case | Corner | NMOS peak | NMOS mean | PMOS peak | PMOS mean | P2 peak |
+|---|---|---|---|---|---|---|
+| 1 kOhm, steady state | tt | 36.6 pA (N2, 0.24 V) | 1.61 pA | 11.3 nA (P1, 0.58 V) | 70 pA | 9.39 nA |
+| 1 kOhm, steady state | ss_cold | 4.24 pA (N2, 0.22 V) | 0.352 pA | 25.2 pA (P1, 0.54 V) | 1.7 pA | 24.6 pA |
+| 1 kOhm, steady state | ff_hot | 20.1 nA (N2, 0.26 V) | 784 pA | 1.65 uA (P1, 0.61 V) | 11.6 nA | 1.23 uA |
+| 1 kOhm, cold start | tt | 12.6 mA (N2, 0.82 V) | 32.5 uA | 21.2 mA (P1, 1.12 V) | 52.2 uA | 30.8 uA |
+| 1 kOhm, cold start | ss_cold | 8.86 mA (N2, 0.90 V) | 21.1 uA | 26 mA (P1, 1.20 V) | 51.4 uA | 473 pA |
+| 1 kOhm, cold start | ff_hot | 14.6 mA (N2, 0.74 V) | 44.1 uA | 20 mA (P1, 1.04 V) | 53.7 uA | 4.33 mA |
+| 0.3 kOhm, steady state | tt | 10.6 nA (N2, 0.41 V) | 543 pA | 79.4 uA (P1, 0.89 V) | 394 nA | 52 uA |
+| 0.3 kOhm, steady state | ss_cold | 7.37 pA (N2, 0.36 V) | 0.934 pA | 95.7 nA (P1, 0.82 V) | 365 pA | 59.9 nA |
+| 0.3 kOhm, steady state | ff_hot | 3.83 uA (N2, 0.44 V) | 208 nA | 1.72 mA (P1, 0.91 V) | 12.3 uA | 1.26 mA |
+| 0.3 kOhm, cold start | tt | 13.1 mA (N2, 0.82 V) | 35.4 uA | 21.3 mA (P1, 1.12 V) | 54.5 uA | 6.95 mA |
+| 0.3 kOhm, cold start | ss_cold | 9.37 mA (N2, 0.91 V) | 23.1 uA | 26 mA (P1, 1.20 V) | 52.6 uA | 34.3 uA |
+| 0.3 kOhm, cold start | ff_hot | 15 mA (N2, 0.74 V) | 49 uA | 20.2 mA (P1, 1.04 V) | 64 uA | 12.9 mA |
 
-In steady state the junctions barely conduct, because the active diodes turn each switch on before its body diode can. The worst case is ff_hot at 0.3 kOhm, with 12.4 uA peak and 0.2 uA mean in a PMOS drain. With the passive gates of the earlier rectifier (same study, before the active diodes) the steady state reached 15 uA and 0.8 uA in each NMOS drain.
+These come from the run of the issue 16 landing (6 min 25 s, three runs at a time on an 8-core machine beside a CI run on two others). In steady state the junctions conduct more than before this landing, because at 4 V peak the switches now turn off early (Turn-off delay) and the body diode carries the tail of each pulse. The worst case is ff_hot at 0.3 kOhm, with 1.72 mA peak and 12.3 uA mean in a PMOS drain, against 12.4 uA and 0.2 uA before.
 
-Two events carry the cold-start peaks. In the first half cycle, while VDC is near zero, the body diodes of N2 and P1 are the rectifier (6 to 20.5 mA). About 9 ns after the enable at 1 us, P2's body diode carries a second pulse of 14 to 29 mA, because the passive drive lets go of the gate before the comparator's bias has settled, and the switch is off for one rise of AC2. The enable of the control-rail issue sets when that pulse comes, and a two-step enable (bias first, the passive drive released a few nanoseconds later) would remove it. Neither event recurs in steady state, and the active diodes cannot shrink the first. That is where the rings earn their place. The largest mean over the first 20 cycles is 95 uA, still far below what the rings' metal1 carries (2.5 mA and 6.5 mA at the current-density rule).
+In the first half cycle, while VDC is near zero, the body diodes of N2 and P1 are the rectifier (8.9 to 26 mA), and the active diodes cannot shrink that. Before this landing P2's body diode then carried a second pulse of 14 to 29 mA about 9 ns after the enable at 1 us, because the passive drive let go of the gate before the comparator's bias had settled. The enable now starts the bias first and releases the passive drive after a delay. P2's largest forward current in the cold-start window, which holds the enable, fell to between 0.5 nA and 12.9 mA. The study does not record when in the window each peak falls, so the 4.3 and 12.9 mA at ff_hot were not traced to the enable or to the start. The largest mean over the first 20 cycles is 64 uA, still far below what the rings' metal1 carries (2.5 mA and 6.5 mA at the current-density rule).
 
-The study compares one figure with a hand calculation. At N1's steady-state peak at tt and 1 kOhm (3002.3 ns), the BSIM4 junction formula with the parameters that the same run printed (jsd, jswd, njd, xtid and tnom, with the gate edge left out of the sidewall, the temperature scaling of the saturation current from 30 C to 27 C and ngspice's gmin of 1 pS across each junction) gives 23.55 pA at each finger's own junction bias (0.2194 V on average), against 23.55 pA simulated, a ratio of 1.000. The study fails outside 0.8 to 1.25. At so small a current the gmin term is a fifth of the total. Before the active diodes the same point carried 2.1 nA at 0.350 V, and the formula without gmin agreed within 0.3 %. `tests/test_injection.py` checks the formula on one finger at 0.5 V forward against a value worked out by hand (22.62 nA) and against an ngspice run.
+The study compares one figure with a hand calculation. At N1's steady-state peak at tt and 1 kOhm (3960.97 ns), the BSIM4 junction formula with the parameters that the same run printed (jsd, jswd, njd, xtid and tnom, with the gate edge left out of the sidewall, the temperature scaling of the saturation current from 30 C to 27 C and ngspice's gmin of 1 pS across each junction) gives 35.25 pA at each finger's own junction bias (0.2325 V on average), against 35.25 pA simulated, a ratio of 1.000 (issue 16 run). The study fails outside 0.8 to 1.25. At so small a current the gmin term is a fifth of the total. Before the active diodes the same point carried 2.1 nA at 0.350 V, and the formula without gmin agreed within 0.3 %. `tests/test_injection.py` checks the formula on one finger at 0.5 V forward against a value worked out by hand (22.62 nA) and against an ngspice run.
 
 The extracted netlist has no bipolar devices and no substrate resistance, so how much of this current each ring collects appears in no simulated figure. The figures bound what the rings must carry, and they are what a latch-up review of the control circuits beside the bridge will start from.
 

@@ -92,4 +92,4 @@ These schematic versions of the pump were run at the three corners at 1.5 V peak
 
 The last two rows were run with the drivers before this landing, whose first gain stage failed with VCTL well above VDC.
 
-`make injection-study` was not run again, so the injection table describes the rectifier before the control rail, and the pulse that P2's body diode carried at the enable was not measured again after the comparators' bias was moved ahead of the passive drive's release.
+`make injection-study` was run again on the rectifier of this landing (Bridge power stage and storage capacitor, Injection). P2's body-diode pulse at the enable fell from 14 to 29 mA to at most 12.9 mA, but the study does not say when in its window each peak falls, so the pulse was not traced at ff_hot.

@@ -109,7 +109,7 @@ The POR's nominal rising threshold is 1.0 V and its falling threshold 0.9 V. The
 | doubler_por_high_mode | doubler_por_high.in_doubler | at least 1 | doubler_por_high |
 | doubler_por_high_release | doubler_por_high.pgood_rises | exactly 1 | doubler_por_high |
 
-The bench `passive` (`benches/passive.sp`) runs on the rectifier today. It prints `vdc_min_v`, the ripple valley over the last 20 cycles of 4.4 us, and `por_margin_mv`, that valley less 1.1 times the POR's nominal rising threshold. The bench holds the nominal at 1.0 V until the POR bench exists, and the row passive_por_margin is judged on that value. The bench holds EN low, so the active diodes never take over and their passive drive ties each PMOS gate to the other AC node. In the sign-off run of the issue 15 landing (run table) the margin is 190 mV at tt, 272 mV at ss_cold and 111 mV at ff_hot at a maximum step of 0.5 ns, so the row passes. The 0.1 ns run differs by less than 0.2 mV. At tt and ff_hot the mean VDC moves by 0.01 % and 0.0003 % between the last two 20-cycle windows. At ss_cold it still rises by 0.58 %, so the valley there is lower than the settled one and the margin errs low. With the PMOS gates wired straight to the other AC node it was 195, 257 and 133 mV in an earlier rectifier's run. The bench `doubler_por_high` is the doubler bench with the POR's rising threshold placed at 1.1 times the nominal through a bench parameter, so that the band's upper edge is tested at every corner as the plan's listed case tests the lower one.
+The bench `passive` (`benches/passive.sp`) runs on the rectifier today. It prints `vdc_min_v`, the ripple valley over the last 20 cycles of 4.4 us, and `por_margin_mv`, that valley less 1.1 times the POR's nominal rising threshold. The bench holds the nominal at 1.0 V until the POR bench exists, and the row passive_por_margin is judged on that value. The bench holds EN low, so the active diodes never take over and their passive drive ties each PMOS gate to the other AC node. In the sign-off run of the issue 16 landing (run table) the margin is 191 mV at tt, 274 mV at ss_cold and 113 mV at ff_hot at a maximum step of 0.5 ns, so the row passes. The 0.1 ns run differs by less than 0.2 mV. At tt and ff_hot the mean VDC moves by 0.01 % and 0.0003 % between the last two 20-cycle windows. At ss_cold it still rises by 0.58 %, so the valley there is lower than the settled one and the margin errs low. With the PMOS gates wired straight to the other AC node it was 195, 257 and 133 mV in an earlier rectifier's run. The bench `doubler_por_high` is the doubler bench with the POR's rising threshold placed at 1.1 times the nominal through a bench parameter, so that the band's upper edge is tested at every corner as the plan's listed case tests the lower one.
 
 ## Control rail and bootstrapped switch
 

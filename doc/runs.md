@@ -80,6 +80,8 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 16 landing (commit 0e287f1) | 2 cores (taskset), beside `make injection-study` on three others | 28 min 2 s | frontend spec 1284 s, frontend drc 216 s, frontend faults 208 s, pytest 103 s |
+| `make injection-study`, issue 16 landing | 8 cores, beside the CI run above | 6 min 25 s | 12 runs, three at a time |
 | `signoff run signoff/frontend.toml -j 7`, issue 16 landing (levels and midrange benches, the fold and the latched RDY) | 8 cores | 8 min 19 s | rail 178 to 266 s a run, faults 122 s, drc 184 s |
 | `make characterise` through `signoff sim`, issue 16 landing | 8 cores, beside the wire study | 3 min 27 s | about 50 s a run |
 | `signoff sim signoff/frontend.toml bridge --at peak=5`, issue 16 landing, outside CI | 8 cores | about 1 min | PCE 70.70, 69.73 and 70.51 % at tt, ss_cold and ff_hot |
@@ -159,4 +161,4 @@ The benches that are over are brownout (13 to 20 CPU minutes), the rail at 0.1 n
 - Shorten the doubler, step and brownout benches to their figures once the mode logic exists, and hold each with a drift figure.
 - The two faults that rebuild the layout and rerun pce_bridge (about 6 CPU minutes) each spend about a minute on their build, which is the part that a lighter build target could save.
 
-The present frontend sign-off, with the benches that exist, ran within the 17 min 33 s of the CI run of this landing on 2 cores (Whole runs). Its checks add up to 19 min 37 s, because some of them run side by side, and 745 s of that is the benches and 157 s the faults.
+The present frontend sign-off, with the benches that exist, ran within the 28 min 2 s of the CI run of the issue 16 landing on 2 cores (Whole runs), 1284 s of it the benches. In the 8-core sign-off run the rail bench at 0.1 ns took 1364 CPU seconds, more than half of all bench time, and midrange took 421. The whole `.ci/run` is within its 60 minutes, but the frontend sign-off alone is over half of its own 40-minute budget already.
