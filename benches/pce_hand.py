@@ -1,7 +1,6 @@
 # PCE predicted by hand against the bridge bench
 
 import argparse
-import json
 import math
 import os
 import re
@@ -25,8 +24,6 @@ NEEDED = ("hand_ron_n_ohm", "hand_ron_p_ohm", "hand_cgg_n_on_pf", "hand_cgg_n_of
 SUPPLY = "hand_quiescent_ua_v"
 SUPPLY_VOLTAGES = tuple(1.0 + 0.25 * step for step in range(17))
 
-# Wiring parts of each switch at tt, worked out by hand from the drawn geometry
-WIRING_RECORD = ROOT / "pewter" / "analysis" / "switch_wiring.json"
 CORNERS = ROOT / "signoff" / "frontend.limits.toml"
 
 
@@ -83,12 +80,9 @@ def supply_table(figures):
                        currents=tuple(1e-6 * figures[supply_name(volt)] for volt in SUPPLY_VOLTAGES))
 
 
-def switch_wiring(corner, record=WIRING_RECORD):
+def switch_wiring(corner, record=wiring.RECORD):
     """Wiring of the NMOS and the PMOS switch at a corner of the front end, in Ohm."""
-    try:
-        switches = json.loads(Path(record).read_text())["switches"]
-    except (OSError, ValueError, KeyError) as error:
-        raise LogError(f"cannot read the switches' wiring parts from {record}: {error}") from None
+    switches = wiring.recorded_switches(record)
     ohms = {}
     for kind, switch in design.bridge_switches().items():
         if switch.name not in switches:

@@ -53,7 +53,8 @@ CONTROL = (
     ("vh", PFET, 1.04, 1, 20, 0.1, "vq", "vqb", "VDC", "VDC"),
     ("vc", PFET, 4, 1, 4, 0.1, "VDC", "vq", "VDC", "VDC"),
     ("mv", PFET, 40, 8, 0.5, 1, "VCTL", "vq", "VDC", "VCTL"),
-    # VDC detector's output on VCTL, through a level shifter that no VCTL moves
+    # VDC detector's output on VCTL, through a level shifter whose switching
+    # point does not move with VCTL
     ("vip", PFET, 2.08, 2, 1.04, 0.1, "vqn", "vq", "VDC", "VDC"),
     ("vin", NFET, 2.08, 2, 1.04, 0.1, "vqn", "vq", "VSS", "VSS"),
     ("vx", NFET, 2.08, 2, 1.04, 0.1, "vqb", "vq", "VSS", "VSS"),

@@ -11,6 +11,7 @@ import pytest
 from scipy.optimize import brentq
 
 import helpers
+from pewter.analysis import wiring
 from pewter.analysis.pce import Devices, Gate, Operating, SupplyTable, predict
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -320,7 +321,7 @@ def test_missing_kit_fails(tmp_path):
 
 
 def test_missing_wiring_record_fails(tmp_path):
-    with pytest.raises(pce_hand.LogError, match="cannot read the switches' wiring parts"):
+    with pytest.raises(wiring.KitError, match="cannot read the switches' wiring parts"):
         pce_hand.switch_wiring("tt", record=tmp_path / "none.json")
     other = tmp_path / "other.json"
     other.write_text(json.dumps({"switches": {"switch_n_w100_l0p5_f10_i25_s": {"parts_ohm": {"met1": 1.0}}}}))

@@ -1,6 +1,5 @@
 # Switch wiring at the corners, by hand
 
-import json
 import math
 import re
 import shutil
@@ -12,8 +11,7 @@ import pytest
 from pewter.analysis import wiring
 
 ROOT = Path(__file__).resolve().parent.parent
-RECORD = json.loads((ROOT / "pewter" / "analysis" / "switch_wiring.json").read_text())
-SWITCHES = RECORD["switches"]
+SWITCHES = wiring.recorded_switches()
 
 
 def test_metal1_factor_at_ss_cold_by_hand():

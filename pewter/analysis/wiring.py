@@ -1,5 +1,6 @@
 # Switch wiring at the kit's resistor corners
 
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -8,6 +9,9 @@ from .. import magic
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
+
+# Wiring parts of each bridge switch at tt, worked out by hand from the drawn geometry
+RECORD = Path(__file__).resolve().parent / "switch_wiring.json"
 
 # Kit parameter of each kind of wiring, and its temperature coefficients
 PARAMETERS = {
@@ -38,6 +42,14 @@ EXTRACTED_TEMP = 27.0
 
 class KitError(Exception):
     """A kit file or parameter that the hand calculation needs is missing or unreadable."""
+
+
+def recorded_switches(record=RECORD):
+    """Each recorded switch's wiring parts and bare on-resistances, by the switch's name."""
+    try:
+        return json.loads(Path(record).read_text())["switches"]
+    except (OSError, ValueError, KeyError) as error:
+        raise KitError(f"cannot read the switches' wiring parts from {record}: {error}") from None
 
 
 def combined(kit_root=None):
