@@ -12,6 +12,6 @@ Rdc2 ac2 0 10meg
 * on VDC, because the load switch does not exist yet, so the efficiency figures
 * leave it out.
 Xdut ac1 ac2 vdc vctl 0 rdy g1 g2 rectifier
-Xctl ac1 ac2 vdc vctl 0 en rdy control
+Xctl ac1 ac2 vdc vctl 0 en rdy 0 control
 Ben en 0 V=v(vctl)*(time > {ten} ? 1 : 0)
 Rload vdc 0 {rload}

@@ -29,7 +29,7 @@ Xq q1 q2 qd qc 0 qv qg1 qg2 drivers
 
 * The control rail at VDC = EN and the coil idle
 Vqr qr qv 0
-Xqr 0 0 qr qrc 0 qv qrr control
+Xqr 0 0 qr qrc 0 qv qrr 0 control
 
 .save i(vhn) i(vhp) i(vqd) i(vqc) i(vqr) i(vq1) v(qv) v(htn_s) v(hth) v(htp_g)
 .save @m.xhn.msky130_fd_pr__nfet_g5v0d10v5[cgg] @m.xhno.msky130_fd_pr__nfet_g5v0d10v5[cgg]

@@ -3,7 +3,7 @@ Hand-over bench: the doubler point in bridge mode, comparators enabled by the dr
 .include bridge_circuit.inc
 
 .tran {tmax} {tstop} 0 {tmax} uic
-.save v(vctl) v(rdy) v(vdc)
+.save v(vctl) v(rdy) v(vdc) v(xctl.x1) v(xctl.x2)
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Vdc vdc 0 pwl(0 0 0.1u 1.6 {tr} 1.6 {tr+0.5u} 0 {t2} 0 {t2+0.1u} 1.3 {t2+tr} 4 {
 Vctl vctl 0 pwl(0 0 {tr} 6 {tr+0.5u} 0 {t2} 0 {t2+0.1u} 1.6 {t2+tr} 4.3 {t2+2*tr} 1.3
 + {t2+2*tr+0.5u} 0 {t3} 0 {t3+0.1u} 5)
 Ben en 0 V=v(vctl)
-Xctl 0 0 vdc vctl 0 en rdy control
+Xctl 0 0 vdc vctl 0 en rdy 0 control
 
 * Each detector's output against half of its own supply
 Bds dsx 0 V=v(xctl.xr.ds)-v(vctl)/2

@@ -6,7 +6,7 @@ Control-rail bench: VCTL and the drivers-ready enable from a zero state, no load
 .include bridge_circuit.inc
 
 .tran {tmax} {tstop} 0 {tmax} uic
-.save v(vctl) v(rdy) v(vdc)
+.save v(vctl) v(rdy) v(vdc) v(xctl.x1) v(xctl.x2)
 
 .control
 set num_threads=1

@@ -19,7 +19,9 @@ ENABLE_FLOOR_V = 1.0
 # noisy edge counts once. Above a 2 V rail the lower level is then 30 % of VCTL, the usual CMOS input-low level.
 RDY_HYSTERESIS = 0.2
 NAMES = ("vctl_v", "vctl_min_v", "vctl_peak_v", "vctl_drift_pct", "enable_us", "rdy_rises", "vdc_before_v",
-         "vdc_after_v")
+         "vdc_after_v", "pump_stress_v")
+# The pump's flying capacitors' top plates, as the decks save them
+TOP_PLATES = ("v(xctl.x1)", "v(xctl.x2)")
 
 
 def lowest(time, values, start, stop):
@@ -81,12 +83,18 @@ def rdy_rises(vctl, rdy):
     return int(np.count_nonzero((marked[:-1] < 0) & (marked[1:] > 0)))
 
 
+def pump_stress(x1, x2, vctl):
+    """Highest voltage over the run between the top plates, and from either plate to VCTL or VSS."""
+    return float(max(np.abs(difference).max() for difference in (x1 - x2, x1 - vctl, x2 - vctl, x1, x2)))
+
+
 def figures(vectors, freq=FREQ, cycles=CYCLES):
     """The figures as a dict, and the notes that go with them."""
     time = vectors["time"]
     vctl = vector(vectors, "v(vctl)")
     rdy = vector(vectors, "v(rdy)")
     vdc = vector(vectors, "v(vdc)")
+    x1, x2 = (vector(vectors, name) for name in TOP_PLATES)
     period = 1 / freq
     start, stop = window(time, freq, cycles)
 
@@ -98,6 +106,7 @@ def figures(vectors, freq=FREQ, cycles=CYCLES):
         "vctl_drift_pct": 100 * abs(mean - before) / mean,
         "vctl_min_v": lowest(time, vctl, start, stop),
         "vctl_peak_v": float(vctl.max()),
+        "pump_stress_v": pump_stress(x1, x2, vctl),
     }
     notes = []
 

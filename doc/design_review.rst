@@ -6,7 +6,7 @@ the first, S1 to S5 of the second, T1 to T5 of the third and U1 to U5 of the
 fourth (Design review of the front-end plan). The first two reviews gave no
 severity, so those rows say "not rated". A finding is closed only when the
 test or run in its last column passes. The figures come from the sign-off run
-of the issue 16 landing in the run table (Sign-off runs and their cost, Whole
+of the issue 17 landing in the run table (Sign-off runs and their cost, Whole
 runs), unless a row names another run. ``signoff/pending`` lists every row
 that is not met yet.
 
@@ -38,12 +38,15 @@ that is not met yet.
    * - R3
      - At ss_cold the control circuits have no headroom on VDC.
      - not rated
-     - Auxiliary charge pump on VCTL, built. It holds too little with the
-       active diodes running.
-     - Rail bench, row rail_vctl: lowest VCTL 2.116 V at tt and 1.952 V at
-       ff_hot against 2.4 V. Hand-over bench at ss_cold, row
-       handover_hold: never enabled, because RDY waits for VDC. Both missed
-       and listed.
+     - Auxiliary charge pump on VCTL, built. mv no longer leaks from VCTL
+       into VDC, but once the active diodes run VDC falls to about 1.05 V,
+       and the pump over it holds too little (Control rail, What is not
+       met).
+     - Rail bench, row rail_vctl: lowest VCTL 2.331 V at tt and 2.217 V at
+       ff_hot against 2.4 V (2.116 and 1.952 V before). Hand-over bench at
+       ss_cold, row handover_hold: never enabled, because RDY waits for
+       VDC; without that wait VDC fell to 0.83 V in three attempts. Both
+       missed and listed.
    * - R4
      - The hand-over at PGOOD collapses VDC before the first strobe.
      - not rated
@@ -110,8 +113,7 @@ that is not met yet.
      - No row reads VCTL or the bootstrapped gate.
      - not rated
      - Rows for both at 5.5 V or less.
-     - Row rail_clamp: highest VCTL at 5 V peak 4.52, 4.52 and 4.49 V
-       (sign-off run of the issue 16 landing), met. The other rows wait for their benches.
+     - Row rail_clamp: highest VCTL at 5 V peak 4.51, 4.52 and 4.48 V, met. The other rows wait for their benches.
    * - T1
      - The VDC detector trips 0.36 to 0.58 V below the drivers-ready level,
        so the bridge stays passive from 3 to 3.5 V peak at ss_cold.
@@ -119,16 +121,17 @@ that is not met yet.
      - Both levels from the same detector circuit, the VDC detector's mirror
        a third as strong, its pull-up on VDC, with hysteresis (Control rail,
        Detector levels).
-     - Row levels_order: 0.280, 0.264 and 0.292 V, met. Bench midrange: the
-       active diodes take over at every point from 2.5 to 3.5 V peak.
+     - Row levels_order: 0.268, 0.254 and 0.279 V, met. Bench midrange: the
+       active diodes take over at every point from 2.5 to 3.5 V peak, and
+       midrange_pce is met (67.49 % at 2.5 V peak and ss_cold).
    * - T2
      - The comparator's output stops at the AC node, so the drivers fail
        when VCTL is far above VDC.
      - high
      - The input current mirrored onto a load from VCTL, the bias from VDC
        (Bridge power stage and storage capacitor, Active diodes).
-     - Row midrange_toff: 2.25 to 3.27 ns at 2.5 V peak, missed and listed;
-       -0.08 to 1.42 ns at 3 and 3.5 V peak. The study forced.sp holds 0.68
+     - Row midrange_toff: 2.15 to 3.24 ns at 2.5 V peak, missed and listed;
+       -0.08 to 1.41 ns at 3 and 3.5 V peak. The study forced.sp holds 0.68
        to 0.91 ns at 2.5 V peak for VCTL 2.4 to 5 V on the schematics.
    * - T3
      - RDY chatters at 1.5 V peak and tt.
@@ -137,20 +140,26 @@ that is not met yet.
        lets go.
      - Rows rail_rdy and midrange_rdy: one rise at every point where RDY
        rises; at 1.5 V peak and ss_cold none (listed). rail_settled met at
-       0.065 % or less.
+       0.007 % or less.
    * - T4
      - The stopped pump's devices see 5.9 V, and the regulation trip lies
        at 5.31 V at ss_cold.
      - high
-     - Tie each top plate to its AC node while stopped, trip at most 5.0 V.
-       Not built yet (issue Control rail at 1.5 V peak).
-     - Rail bench pump_stress_v, levels bench. Open.
+     - Each top plate tied to its AC node while OFF is high (ta1, ta2); the
+       regulation detector's mirror four times as wide (Control rail, Charge
+       pump).
+     - Row pump_stress: 5.02, 5.12 and 4.92 V at 5 V peak, met. Row
+       reg_trip (levels bench): 4.02, 4.77 and 3.34 V, met.
    * - T5
      - In doubler mode the passive drive shorts C_top into VMID.
      - high
-     - MODE disables the passive drive and holds G2 at VCTL. Not built yet
-       (issue Doubler drive).
-     - Doubler bench. Open.
+     - MODE disables the passive drive and holds G2 at VCTL, not built yet
+       (issue Doubler drive). The control cell's MODE cuts the pump's second
+       half, built; the first half then has no clock (Control rail, Doubler
+       mode).
+     - Row mode_hold: 6.87, 6.12 and 7.02 uA RMS through CF2's AC node with
+       MODE high, against 78 to 246 uA with MODE low, met. Doubler bench.
+       Open.
    * - U1
      - The VMID switch is open at cold start, and closing it drops VDC to a
        fifth.

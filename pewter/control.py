@@ -9,7 +9,7 @@ from .routing import TERMINALS, RoutedRow
 
 NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 
-PORTS = ("AC1", "AC2", "VDC", "VCTL", "VSS", "EN", "RDY")
+PORTS = ("AC1", "AC2", "VDC", "VCTL", "VSS", "EN", "RDY", "MODE")
 POWER = ("VSS", "VDC", "VCTL")
 COLUMNS = ("name", "model", "width", "fingers", "length", "current", "drain", "gate", "source", "body")
 
@@ -19,13 +19,27 @@ COLUMNS = ("name", "model", "width", "fingers", "length", "current", "drain", "g
 CONTROL = (
     # charge pump over VDC, stopped while off is high
     ("mn1", NFET, 40, 8, 0.5, 1, "x1", "x2", "pb", "VSS"),
-    ("mn2", NFET, 40, 8, 0.5, 1, "x2", "x1", "pb", "VSS"),
+    ("mn2", NFET, 40, 8, 0.5, 1, "x2", "x1", "pb2", "VSS"),
     ("mp1", PFET, 40, 8, 0.5, 1, "x1", "x2", "po", "VCTL"),
-    ("mp2", PFET, 40, 8, 0.5, 1, "x2", "x1", "po", "VCTL"),
+    ("mp2", PFET, 40, 8, 0.5, 1, "x2", "x1", "po2", "VCTL"),
     ("ms", PFET, 80, 8, 0.5, 2, "pb", "off", "VDC", "VDC"),
     # The output is cut too, because the drains' junctions would otherwise
     # pump from VSS into VCTL while the base is off.
     ("mq", PFET, 80, 8, 0.5, 2, "VCTL", "off", "po", "VCTL"),
+    # second half's own base and output, also cut while MODE is high
+    ("ms2", PFET, 80, 8, 0.5, 2, "pb2", "off2", "VDC", "VDC"),
+    ("mq2", PFET, 80, 8, 0.5, 2, "VCTL", "off2", "po2", "VCTL"),
+    # top plates tied to their AC nodes while the pump is stopped
+    ("ta1", NFET, 4.16, 4, 1, 0.1, "x1", "off", "AC1", "VSS"),
+    ("ta2", NFET, 4.16, 4, 1, 0.1, "x2", "off", "AC2", "VSS"),
+    # off2 = off or MODE
+    ("yp1", PFET, 4.16, 4, 0.52, 0.1, "ym", "off", "VCTL", "VCTL"),
+    ("yp2", PFET, 4.16, 4, 0.52, 0.1, "om", "MODE", "ym", "VCTL"),
+    ("yn1", NFET, 4.16, 4, 0.52, 0.1, "om", "off", "VSS", "VSS"),
+    ("yn2", NFET, 4.16, 4, 0.52, 0.1, "om", "MODE", "VSS", "VSS"),
+    ("zp", PFET, 4.16, 4, 0.52, 0.1, "off2", "om", "VCTL", "VCTL"),
+    ("zn", NFET, 4.16, 4, 0.52, 0.1, "off2", "om", "VSS", "VSS"),
+    ("zk", NFET, 1.04, 1, 16.64, 0.1, "off2", "VDC", "VSS", "VSS"),
     # OR from VDC
     ("mo", PFET, 20, 4, 0.5, 1, "VCTL", "VCTL", "VDC", "VCTL"),
     # regulation detector
@@ -33,7 +47,7 @@ CONTROL = (
     ("r2", PFET, 2.05, 1, 2.05, 0.1, "r2", "r2", "r1", "r1"),
     ("r3", PFET, 2.05, 1, 2.05, 0.1, "rd", "rd", "r2", "r2"),
     ("rl", NFET, 1.04, 1, 4.16, 0.1, "rd", "rd", "VSS", "VSS"),
-    ("rn", NFET, 2.08, 2, 1.04, 0.1, "rs", "rd", "VSS", "VSS"),
+    ("rn", NFET, 8.32, 8, 1.04, 0.1, "rs", "rd", "VSS", "VSS"),
     ("rp", PFET, 1.04, 1, 20, 0.1, "rs", "VSS", "VCTL", "VCTL"),
     ("rc", PFET, 4, 1, 4, 0.1, "VCTL", "rs", "VCTL", "VCTL"),
     # pump off while VCTL or VDC is high
@@ -42,17 +56,15 @@ CONTROL = (
     ("rin", NFET, 3.12, 3, 0.78, 0.1, "off", "rs", "ny", "VSS"),
     ("rim", NFET, 3.12, 3, 0.78, 0.1, "ny", "vs", "VSS", "VSS"),
     ("rk", NFET, 1.04, 1, 16.64, 0.1, "off", "VDC", "VSS", "VSS"),
-    # VDC detector, and VCTL straight from VDC while VDC is high. It runs
-    # from VDC alone, so that its trip does not move with VCTL, and its mirror
-    # is weaker than the ready detector's, so that it trips above the ready
-    # level. Once it trips, vh lets go, for hysteresis.
+    # VDC detector. It runs from VDC alone, so that its trip does not move
+    # with VCTL, and its mirror is weaker than the ready detector's, so that
+    # it trips above the ready level. Once it trips, vh lets go, for hysteresis.
     ("v1", PFET, 2.05, 1, 2.05, 0.1, "vd", "vd", "VDC", "VDC"),
     ("vl", NFET, 1.04, 1, 20, 0.1, "vd", "vd", "VSS", "VSS"),
     ("vn", NFET, 2.08, 2, 3, 0.1, "vq", "vd", "VSS", "VSS"),
     ("vp", PFET, 1.04, 1, 20, 0.1, "vq", "VSS", "VDC", "VDC"),
     ("vh", PFET, 1.04, 1, 20, 0.1, "vq", "vqb", "VDC", "VDC"),
     ("vc", PFET, 4, 1, 4, 0.1, "VDC", "vq", "VDC", "VDC"),
-    ("mv", PFET, 40, 8, 0.5, 1, "VCTL", "vq", "VDC", "VCTL"),
     # VDC detector's output on VCTL, through a level shifter whose switching
     # point does not move with VCTL
     ("vip", PFET, 2.08, 2, 1.04, 0.1, "vqn", "vq", "VDC", "VDC"),
@@ -62,6 +74,9 @@ CONTROL = (
     ("vy", PFET, 1.04, 1, 4, 0.1, "vqb", "vs", "VCTL", "VCTL"),
     ("vw", PFET, 1.04, 1, 4, 0.1, "vs", "vqb", "VCTL", "VCTL"),
     ("vt", PFET, 4, 1, 4, 0.1, "VCTL", "vs", "VCTL", "VCTL"),
+    # VCTL straight from VDC while VDC is high. Its gate swings to VCTL, so
+    # that it blocks a pumped VCTL above VDC.
+    ("mv", PFET, 40, 8, 0.5, 1, "VCTL", "vs", "VDC", "VCTL"),
     # drivers-ready detector, the same as the VDC detector on VCTL
     ("d1", PFET, 2.05, 1, 2.05, 0.1, "dd", "dd", "VCTL", "VCTL"),
     ("dl", NFET, 1.04, 1, 20, 0.1, "dd", "dd", "VSS", "VSS"),

@@ -25,7 +25,7 @@ def changed(index, **values):
 def test_ports_are_labelled_on_metal(control):
     drawing = control.drawing()
     print(f"{control.name}: {' '.join(control.ports)}, {drawing.bbox.width / 1000} x {drawing.bbox.height / 1000} um")
-    assert control.ports == ("AC1", "AC2", "VDC", "VCTL", "VSS", "EN", "RDY")
+    assert control.ports == ("AC1", "AC2", "VDC", "VCTL", "VSS", "EN", "RDY", "MODE")
     assert control.netlist().splitlines()[0] == f".subckt control {' '.join(PORTS)}"
     for port in PORTS:
         assert port in drawing.ports, f"{port} has no label"
@@ -76,9 +76,11 @@ def test_bad_device_table_is_refused(devices, words):
     (ARRAYS[1:], "ports AC1 reach no device or plate"),
 ])
 def test_bad_array_table_is_refused(arrays, words):
+    # Without the top plates' ties, so that AC1 and AC2 are on plates alone
     print(f"an array table that makes the cell say {words!r}")
+    untied = [entry for entry in CONTROL if entry[0] not in ("ta1", "ta2")]
     with pytest.raises(ValueError, match=words):
-        Control(arrays=arrays)
+        Control(devices=untied, arrays=arrays)
 
 
 # Arrays
@@ -126,7 +128,8 @@ def test_another_table_still_draws():
     drawing = other.drawing()
     print(f"{len(devices)} devices and {sum(units for _, units, *_ in arrays)} units: "
           f"{drawing.bbox.width / 1000} x {drawing.bbox.height / 1000} um")
-    assert len(other.links) == 4
+    # Both plates of each array reach the row, AC1 and AC2 through the top plates' ties
+    assert len(other.links) == 6
     assert isinstance(other.row, RoutedRow) and len(other.row.devices()) == len(devices)
 
 

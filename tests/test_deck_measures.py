@@ -28,7 +28,7 @@ Rctl vctl vss 1meg
 Bg1 g1 vss V=svdc(time)-sthr-(sac(time-sd1)-svdc(time-sd1))
 Bg2 g2 vss V=svdc(time)-sthr-(-sac(time-sd2)-svdc(time-sd2))
 .ends rectifier
-.subckt control ac1 ac2 vdc vctl vss en rdy
+.subckt control ac1 ac2 vdc vctl vss en rdy mode
 Rrdy rdy vss 1meg
 .ends control
 .subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b w=1 l=1

@@ -93,7 +93,7 @@ Ren en vss 1g
 Rg1 g1 vss 1meg
 Rg2 g2 vss 1meg
 .ends
-.subckt control ac1 ac2 vdc vctl vss en rdy
+.subckt control ac1 ac2 vdc vctl vss en rdy mode
 Rvdc vdc vss 200k
 Rvctl vctl vss 1g
 Rrdy rdy vss 1meg

@@ -22,7 +22,7 @@ Rds ds vss 1meg
 Roff off vss 1meg
 Rvs vs vss 1meg
 .ends stand_row
-.subckt control ac1 ac2 vdc vctl vss en rdy
+.subckt control ac1 ac2 vdc vctl vss en rdy mode
 Xr vdc vctl vss stand_row
 Rrdy rdy vss 1meg
 .ends control

@@ -26,6 +26,8 @@ CYCLES, PER_CYCLE = 44, 100
 STEP = PERIOD / PER_CYCLE
 ENABLE, RISE = 1e-6, 10e-9
 LEVEL, RIPPLE, VDC = 4.8, 0.05, 2.5
+# Top plates in antiphase about VDC, at most 2 V apart and 3.3 V from VSS
+PLATE, PLATE_SWING = 2.3, 1.0
 
 
 def grid(cycles=CYCLES, per_cycle=PER_CYCLE, thin=None):
@@ -59,6 +61,8 @@ def vectors(time, vctl=None, rdy=None, vdc=None, drop=()):
         "v(vctl)": vctl,
         "v(rdy)": vctl * ramp(time) if rdy is None else rdy,
         "v(vdc)": VDC + 0.1 * np.sin(2 * OMEGA * time) if vdc is None else vdc,
+        "v(xctl.x1)": PLATE + PLATE_SWING * np.sin(OMEGA * time),
+        "v(xctl.x2)": PLATE - PLATE_SWING * np.sin(OMEGA * time),
     }
     return {name: values for name, values in found.items() if name not in drop}
 
@@ -247,7 +251,34 @@ def test_truncated_file(tmp_path, binary):
         assert_refused(cli(cut), "truncated|cut short")
 
 
-@pytest.mark.parametrize("name", ["v(vctl)", "v(rdy)", "v(vdc)"])
+@pytest.mark.parametrize("pair", ["plates", "plate_vctl", "plate_vss"])
+@pytest.mark.parametrize("place", ["first", "last"])
+def test_pump_stress_at_either_end(tmp_path, place, pair):
+    # One sample at the first or the last point puts 5.6 V across one pair, 0.1 V past the row's 5.5 V,
+    # and at most 2.8 V across the others
+    time = grid()
+    found = vectors(time)
+    index = 0 if place == "first" else -1
+    x1, x2, vctl = found["v(xctl.x1)"], found["v(xctl.x2)"], found["v(vctl)"]
+    x1[index], x2[index], vctl[index] = {
+        "plates": (-2.8, 2.8, 0.0),
+        "plate_vctl": (2.8, 0.0, 5.6),
+        "plate_vss": (5.6, 2.8, 5.6),
+    }[pair]
+    figures = printed(cli(write_raw(tmp_path / "run.raw", found)))
+    print(f"{place} sample, {pair}: pump_stress_v {figures['pump_stress_v']} V", flush=True)
+    assert figures["pump_stress_v"] == pytest.approx(5.6, abs=1e-9)
+
+
+def test_pump_stress_of_the_plain_run():
+    # The lower plate, PLATE less PLATE_SWING, against VCTL at its top, LEVEL plus RIPPLE, in phase
+    result, _ = rail_figures.figures(vectors(grid()))
+    hand = LEVEL + RIPPLE - (PLATE - PLATE_SWING)
+    print(f"plain run: pump_stress_v {result['pump_stress_v']} V, by hand {hand} V", flush=True)
+    assert result["pump_stress_v"] == pytest.approx(hand, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["v(vctl)", "v(rdy)", "v(vdc)", "v(xctl.x1)", "v(xctl.x2)"])
 def test_missing_vector(tmp_path, name):
     assert_refused(cli(write_raw(tmp_path / "run.raw", vectors(grid(), drop=(name,)))), re.escape(name))
 

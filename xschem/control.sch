@@ -12,14 +12,18 @@ C {devices/iopin.sym} 80 -310 0 0 {name=p4 lab=VCTL}
 C {devices/iopin.sym} 80 -280 0 0 {name=p5 lab=VSS}
 C {devices/ipin.sym} 80 -250 0 0 {name=p6 lab=EN}
 C {devices/opin.sym} 80 -220 0 0 {name=p7 lab=RDY}
+C {devices/ipin.sym} 80 -190 0 0 {name=p8 lab=MODE}
 C {control_row.sym} 400 -200 0 0 {name=XR}
-C {devices/lab_pin.sym} 310 -240 0 0 {name=l1 lab=x1}
-C {devices/lab_pin.sym} 310 -220 0 0 {name=l2 lab=x2}
-C {devices/lab_pin.sym} 310 -200 0 0 {name=l3 lab=EN}
-C {devices/lab_pin.sym} 490 -240 0 1 {name=l4 lab=VDC}
-C {devices/lab_pin.sym} 490 -220 0 1 {name=l5 lab=VCTL}
-C {devices/lab_pin.sym} 490 -200 0 1 {name=l6 lab=RDY}
-C {devices/lab_pin.sym} 490 -180 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 310 -320 0 0 {name=l1 lab=AC1}
+C {devices/lab_pin.sym} 310 -300 0 0 {name=l2 lab=AC2}
+C {devices/lab_pin.sym} 310 -280 0 0 {name=l3 lab=EN}
+C {devices/lab_pin.sym} 310 -260 0 0 {name=l14 lab=MODE}
+C {devices/lab_pin.sym} 310 -240 0 0 {name=l15 lab=x1}
+C {devices/lab_pin.sym} 310 -220 0 0 {name=l16 lab=x2}
+C {devices/lab_pin.sym} 490 -320 0 1 {name=l4 lab=VDC}
+C {devices/lab_pin.sym} 490 -300 0 1 {name=l5 lab=VCTL}
+C {devices/lab_pin.sym} 490 -280 0 1 {name=l6 lab=RDY}
+C {devices/lab_pin.sym} 490 -260 0 1 {name=l7 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -210 0 0 {name=CF1
 model=cap_mim_m3_1
 W=30

@@ -3,7 +3,7 @@ Vsw sw 0 0
 Bvdc vdc 0 V=v(sw)
 Bvctl vctl 0 V=v(sw)+0.3
 Ben en 0 V=v(vctl)
-Xctl 0 0 vdc vctl 0 en rdy control
+Xctl 0 0 vdc vctl 0 en rdy 0 control
 .control
 set num_threads=1
 dc Vsw 0 3.2 0.02

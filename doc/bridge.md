@@ -120,24 +120,24 @@ Before this landing the bridge bench gave 0.31 to 1.29 ns and the heavy bench 0.
 
 ### Input range
 
-The `midrange` bench (`benches/midrange.sp`) runs the extracted rectifier and control rail from a zero state at 2.5, 3 and 3.5 V peak into 1 kOhm on VDC, with EN high from the start, so that the control rail alone decides when the active diodes take over. It prints the bridge bench's figures, `toff_ns`, the later of the two turn-off delays, and `rdy_rises`, the number of RDY's rises (`benches/rdy_rises.py`, with a hysteresis of a fifth of VCTL). The rows are midrange_pce (at least 65 %), midrange_toff (at most 2 ns) and midrange_rdy (exactly 1). The figures come from the sign-off run of the issue 16 landing.
+The `midrange` bench (`benches/midrange.sp`) runs the extracted rectifier and control rail from a zero state at 2.5, 3 and 3.5 V peak into 1 kOhm on VDC, with EN high from the start, so that the control rail alone decides when the active diodes take over. It prints the bridge bench's figures, `toff_ns`, the later of the two turn-off delays, and `rdy_rises`, the number of RDY's rises (`benches/rdy_rises.py`, with a hysteresis of a fifth of VCTL). The rows are midrange_pce (at least 65 %), midrange_toff (at most 2 ns) and midrange_rdy (exactly 1). The figures come from the sign-off run of the issue 17 landing.
 
 | Peak | Corner | Mean VDC | PCE | VCE | Turn-off, later diode | RDY rises | VCTL |
 |---|---|---|---|---|---|---|---|
-| 2.5 V | tt | 1.929 V | 70.74 % | 77.15 % | 3.27 ns | 1 | tied to VDC |
-| 2.5 V | ss_cold | 2.051 V | 61.80 % | 82.03 % | 2.25 ns | 1 | pumped, VDC below the trip |
-| 2.5 V | ff_hot | 1.931 V | 71.32 % | 77.23 % | 2.87 ns | 1 | tied to VDC |
-| 3 V | tt | 2.460 V | 74.82 % | 82.01 % | 1.38 ns | 1 | tied |
-| 3 V | ss_cold | 2.503 V | 75.61 % | 83.43 % | 1.30 ns | 1 | tied |
-| 3 V | ff_hot | 2.433 V | 74.10 % | 81.11 % | 1.42 ns | 1 | tied |
-| 3.5 V | tt | 2.932 V | 74.68 % | 83.76 % | 0.16 ns | 1 | tied |
-| 3.5 V | ss_cold | 2.977 V | 74.91 % | 85.07 % | -0.08 ns | 1 | tied |
-| 3.5 V | ff_hot | 2.897 V | 74.11 % | 82.77 % | 0.21 ns | 1 | tied |
+| 2.5 V | tt | 1.929 V | 70.71 % | 77.15 % | 3.24 ns | 1 | tied to VDC |
+| 2.5 V | ss_cold | 2.046 V | 67.49 % | 81.82 % | 2.15 ns | 1 | pumped, VDC below the trip |
+| 2.5 V | ff_hot | 1.931 V | 71.24 % | 77.23 % | 2.76 ns | 1 | tied to VDC |
+| 3 V | tt | 2.459 V | 74.61 % | 81.97 % | 1.41 ns | 1 | tied |
+| 3 V | ss_cold | 2.503 V | 75.43 % | 83.42 % | 1.20 ns | 1 | tied |
+| 3 V | ff_hot | 2.433 V | 73.94 % | 81.09 % | 1.37 ns | 1 | tied |
+| 3.5 V | tt | 2.930 V | 74.42 % | 83.73 % | 0.36 ns | 1 | tied |
+| 3.5 V | ss_cold | 2.976 V | 74.58 % | 85.04 % | -0.08 ns | 1 | tied |
+| 3.5 V | ff_hot | 2.896 V | 73.87 % | 82.74 % | 0.32 ns | 1 | tied |
 
-The active diodes take over at every point, and RDY rises exactly once. Before this landing the bridge ran passive at ss_cold from 3 V to between 3.5 and 3.75 V peak (third review T1). Two rows are not met, and both are listed with these figures.
+The active diodes take over at every point, and RDY rises exactly once. Before the issue 16 landing the bridge ran passive at ss_cold from 3 V to between 3.5 and 3.75 V peak (third review T1). midrange_pce is met. midrange_toff is not, and it is listed with these figures.
 
-- At 2.5 V peak the turn-off takes 2.25 to 3.27 ns. There VDC is near 2 V, so the comparators' bias, which comes from VDC, is about a fifth of its value at 4 V peak. Three sizings were signed off in turn: mb1 at 2.4/12 um gave 3.1 to 4.0 ns, 2.4/6 um gave 1.48 to 2.56 ns but 69.5 to 70.1 % PCE at 4 V peak, and the drawn 2.4/9 um gives the figures above. A load of six times the bias met the delay on the extracted cells but late turn-on cost PCE (56.5 % at tt).
-- At 2.5 V peak and ss_cold, VDC lies below the VDC trip, so the pump feeds VCTL and its conversion loss on the drivers' current costs about 10 points of PCE. VCTL cannot be tied to VDC there, because the trip must lie above the ready level at every corner and the spread of the thresholds from ss_cold to ff_hot is about 0.65 V (Control rail, Detector levels).
+- At 2.5 V peak the turn-off takes 2.15 to 3.24 ns. There VDC is near 2 V, so the comparators' bias, which comes from VDC, is about a fifth of its value at 4 V peak. Three sizings were signed off in turn: mb1 at 2.4/12 um gave 3.1 to 4.0 ns, 2.4/6 um gave 1.48 to 2.56 ns but 69.5 to 70.1 % PCE at 4 V peak, and the drawn 2.4/9 um gives the figures above. A load of six times the bias met the delay on the extracted cells but late turn-on cost PCE (56.5 % at tt).
+- At 2.5 V peak and ss_cold, VDC lies below the VDC trip, so the pump feeds VCTL. In the issue 16 landing PCE there was 61.80 %, because mv let the pumped VCTL leak back into VDC; with mv's gate on the VCTL side it is 67.49 % (Control rail, OFF and the tie to VDC). VCTL cannot be tied to VDC there, because the trip must lie above the ready level at every corner and the spread of the thresholds from ss_cold to ff_hot is about 0.65 V (Control rail, Detector levels).
 
 ### Layout
 
@@ -310,21 +310,21 @@ Both switches exceed the 20 % limit at ss_cold by hand, the NMOS switch by a wid
 
 ## Performance
 
-The figures below come from the sign-off run of the issue 16 landing in the run table, on the extracted rectifier and control rail (capacitance only) at a maximum step of 0.5 ns, with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. Each bench runs 55 cycles and takes its figures over the last 20. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC.
+The figures below come from the sign-off run of the issue 17 landing in the run table, on the extracted rectifier and control rail (capacitance only) at a maximum step of 0.5 ns, with the active diodes enabled by RDY once the bench's EN rises 1 us after the start, and the load on VDC. Each bench runs 55 cycles and takes its figures over the last 20. PCE counts the supply current of the active diodes and of the control rail as loss, because at 4 V peak both come from VDC. The 5 V rows are from the issue 16 landing.
 
 | Bench | Corner | PCE | VCE | Mean VDC | Peak VDC | Drift |
 |---|---|---|---|---|---|---|
-| bridge (4 V peak, 1 kOhm) | tt | 73.64 % | 84.53 % | 3.381 V | 3.623 V | 0.053 % |
-| bridge | ss_cold | 73.36 % | 85.64 % | 3.426 V | 3.655 V | 0.020 % |
-| bridge | ff_hot | 73.28 % | 83.54 % | 3.342 V | 3.605 V | 0.18 % |
-| heavy (4 V peak, 0.3 kOhm) | tt | 72.35 % | 71.21 % | 2.848 V | 3.357 V | 0.013 % |
-| heavy | ss_cold | 73.87 % | 73.38 % | 2.935 V | 3.405 V | 0.0082 % |
-| heavy | ff_hot | 71.28 % | 69.64 % | 2.786 V | 3.339 V | 0.14 % |
+| bridge (4 V peak, 1 kOhm) | tt | 73.29 % | 84.49 % | 3.380 V | 3.622 V | 0.061 % |
+| bridge | ss_cold | 72.97 % | 85.60 % | 3.424 V | 3.654 V | 0.031 % |
+| bridge | ff_hot | 72.98 % | 83.51 % | 3.340 V | 3.604 V | 0.17 % |
+| heavy (4 V peak, 0.3 kOhm) | tt | 72.29 % | 71.22 % | 2.849 V | 3.345 V | 0.018 % |
+| heavy | ss_cold | 73.75 % | 73.37 % | 2.935 V | 3.398 V | 0.019 % |
+| heavy | ff_hot | 71.21 % | 69.64 % | 2.786 V | 3.324 V | 0.14 % |
 | bridge at 5 V peak, 1 kOhm (outside CI) | tt | 70.70 % | 84.76 % | 4.238 V | 4.567 V | 0.013 % |
 | same | ss_cold | 69.73 % | 85.56 % | 4.278 V | 4.592 V | 0.0012 % |
 | same | ff_hot | 70.51 % | 83.78 % | 4.189 V | 4.547 V | 0.029 % |
 
-The 5 V rows come from `signoff sim signoff/frontend.toml bridge --at peak=5` on the same cells. Before this landing the bridge bench gave 79.55, 79.47 and 78.96 % PCE and 85.37, 86.28 and 84.39 % VCE. PCE fell by about 6 points, because the drivers' supply current rises with VDC (Hand analysis) and at 3.3 V is 441 to 495 uA with one comparator on, against 108 uA before. That current is what buys the turn-off at 2.5 V peak (Input range). At 5 V peak the supply current costs more still, and PCE there is 69.7 to 70.7 %.
+The 5 V rows come from `signoff sim signoff/frontend.toml bridge --at peak=5` on the cells of the issue 16 landing. The issue 17 landing (the control rail's pump ties and the mended tie of VCTL to VDC) lowered PCE at 4 V peak by 0.3 to 0.4 points from 73.64, 73.36 and 73.28 %. Before the issue 16 landing the bridge bench gave 79.55, 79.47 and 78.96 % PCE and 85.37, 86.28 and 84.39 % VCE. PCE then fell by about 6 points, because the drivers' supply current rises with VDC (Hand analysis) and at 3.3 V is 441 to 495 uA with one comparator on, against 108 uA before. That current is what buys the turn-off at 2.5 V peak (Input range). At 5 V peak the supply current costs more still, and PCE there is 69.7 to 70.7 %.
 
 pce_bridge (at least 65 %) and vce_bridge (at least 80 %) pass at every corner, and the stretch row pce_heavy (at least 65 %) is met too. The plan aims for 75 % PCE and 85 % VCE at 1 kOhm. PCE now falls 1.4 to 1.7 points short of that aim, and VCE at tt and ff_hot 0.5 and 1.5 points short. With ideal comparators of 1 ns delay the feasibility study `ideal_comparator.sp` gives 3.44 V at ff and 85 C (86 %) with the same switches, so the extracted rectifier loses about 80 mV to its active diodes and its wiring capacitance. A bias that does not rise with VDC, for which the front end's reference is the natural source, would win back most of the lost PCE. Before the active diodes the same rectifier gave 36.1 to 36.7 % PCE and 70.3 to 72.7 % VCE, because its passive PMOS gates let current flow back from C_top into the coil.
 

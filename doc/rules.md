@@ -131,7 +131,7 @@ The bench `startup_high` applies 5 V peak to a zero state with VLOAD open. `boot
 
 ## Running the studies
 
-The studies of the drivers and the control rail (`forced.sp`, `drivers_op.sp`, `vdc_detector.sp` and `handover_probe.sp`) are benches of `doc/studies/studies.toml` and run through `signoff sim`. `make study-config` appends them to a copy of `signoff/frontend.toml` in `build/study/`, for example:
+The studies of the drivers and the control rail (`forced.sp`, `drivers_op.sp`, `vdc_detector.sp`, `handover_probe.sp`, `pump_iv.sp` and `control_op.sp`) are benches of `doc/studies/studies.toml` and run through `signoff sim`. `make study-config` appends them to a copy of `signoff/frontend.toml` in `build/study/`, for example:
 
 ```
 make study-config

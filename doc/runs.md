@@ -4,19 +4,22 @@ The front-end sign-off must end within 40 minutes on a 2-core machine, faults in
 
 ## Measured rate
 
-Every transient bench holds the extracted `rectifier` and `control` cells (capacitance only). The times below are the wall time of each ngspice run, from the writing of its deck to the end of its log, in the sign-off run of the issue 16 landing (`signoff run signoff/frontend.toml -j 7` on an 8-core machine with nothing else running, 8 min 19 s in all). Each run had a core of its own.
+Every transient bench holds the extracted `rectifier` and `control` cells (capacitance only). The times below are the wall time of each ngspice run, from the writing of its deck to the end of its log, in the sign-off run of the issue 17 landing (`signoff run signoff/frontend.toml -j 7` on an 8-core machine with nothing else running, 10 min 57 s in all). Each run had a core of its own.
 
 | Bench | Maximum step | Simulated time | Wall time per run | Rate |
 |---|---|---|---|---|
-| bridge (4 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 47 to 79 s | 12 to 19 s per us |
-| midrange (2.5, 3 and 3.5 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 44 to 51 s | 11 to 13 s per us |
-| handover (1.5 V peak, 10 kOhm, ss_cold) | 0.5 ns | 95 cycles, 7.01 us | 58 s | 8 s per us |
-| rail at 1.5 V peak | 0.1 ns | 95 cycles, 7.01 us | 243 to 266 s | 35 to 38 s per us |
-| rail at 5 V peak | 0.1 ns | 60 cycles, 4.42 us | 178 to 234 s | 40 to 53 s per us |
-| levels (slow ramps, 10 ns step) | 10 ns | 122 us | 5 to 6 s | |
-| esr (one AC point) | | | 2 to 3 s | |
+| bridge (4 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 59 to 64 s | 15 to 16 s per us |
+| heavy (4 V peak, 0.3 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 60 to 102 s | 15 to 25 s per us |
+| midrange (2.5, 3 and 3.5 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 53 to 69 s | 13 to 17 s per us |
+| passive | 0.5 ns | 60 cycles, 4.42 us | 47 to 50 s | 11 s per us |
+| handover (1.5 V peak, 10 kOhm, ss_cold) | 0.5 ns | 95 cycles, 7.01 us | 75 s | 11 s per us |
+| rail at 1.5 V peak | 0.1 ns | 95 cycles, 7.01 us | 328 to 363 s | 47 to 52 s per us |
+| rail at 5 V peak | 0.1 ns | 60 cycles, 4.42 us | 221 to 246 s | 50 to 56 s per us |
+| mode_hold (control cell alone) | 0.5 ns | 30 cycles, 2.21 us | 6 to 7 s | |
+| levels (slow ramps, 10 ns step) | 10 ns | 122 us | 9 to 10 s | |
+| esr (one AC point) | | | 1 to 2 s | |
 
-The drivers now hold 60 devices in `drivers`, against 42 before this landing, and the rail bench's runs grew by about a third. The bridge bench's post scripts, with the operating point and its DC sweep of the supply table, take 2 to 3 s.
+The control cell now holds 65 transistors and three MIM arrays, against 54 transistors in the issue 16 landing, and the rail bench's runs at 1.5 V peak grew from 243 to 266 s to 328 to 363 s. The bridge bench's post scripts, with the operating point and its DC sweep of the supply table, take 2 to 3 s.
 
 ## Maximum step
 
@@ -80,6 +83,7 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `signoff run signoff/frontend.toml -j 7`, issue 17 landing (pump ties, MODE, mv on VS, mode_hold bench) | 8 cores | 10 min 57 s | spec 490 s (rail 221 to 363 s a run), drc 203 s, faults 165 s |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 16 landing (commit 0e287f1) | 2 cores (taskset), beside `make injection-study` on three others | 28 min 2 s | frontend spec 1284 s, frontend drc 216 s, frontend faults 208 s, pytest 103 s |
 | `make injection-study`, issue 16 landing | 8 cores, beside the CI run above | 6 min 25 s | 12 runs, three at a time |
 | `signoff run signoff/frontend.toml -j 7`, issue 16 landing (levels and midrange benches, the fold and the latched RDY) | 8 cores | 8 min 19 s | rail 178 to 266 s a run, faults 122 s, drc 184 s |
