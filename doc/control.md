@@ -132,6 +132,8 @@ Attempts in this landing, each run with `signoff sim --schematic` at the three c
 | PMOS pump switches with boosted gates: a 3.6 pF MIM capacitor from the other AC node, reset to VCTL through a PMOS, and held at VCTL while the pump is stopped; an NMOS beside ms | lowest VCTL 2.30, 2.31 and 2.19 V with mv still leaking, no better than the plain pump; with the leak mended the plain pump reached as much, so the boost was dropped |
 | Flying capacitors of 24 units with the boosted gates, mv still leaking | lowest VCTL 2.31, 2.36 and 2.20 V |
 | Pump switches twice and three times as wide (80 and 160 um, 120 and 240 um), leak mended | lowest VCTL 2.47 and 2.45 V at tt, 2.41 and 2.38 V at ff_hot, against 2.48 and 2.44 V as drawn; the pump draws more from VDC, and at ss_cold VDC then stayed under RDY's condition |
+| Flying capacitors of 32 units, leak mended | lowest VCTL 2.49, 2.49 and 2.47 V, against 2.49, 2.49 and 2.45 V with 16 units: the pump sits at its ceiling |
+| Two cascaded stages, 8 units a capacitor, leak mended; the second stage's plates on the other AC node, tied while stopped | lowest VCTL 3.18, 2.81 and 3.18 V, but at 2.5 V peak into 1 kOhm PCE fell to 68.4, 57.7 and 68.4 %; a pump of two stages draws twice its output current from VDC, and there VDC lies below the VDC trip at ss_cold, so the pump runs (midrange_pce, at least 65 %, is met as drawn); highest pump terminal voltage at 5 V peak 5.27, 5.14 and 5.36 V on the first stage's plates. Not drawn |
 | mv's gate on VS (drawn) | lowest VCTL 2.49, 2.49 and 2.45 V on the schematics, 2.33, 2.74 (not enabled) and 2.22 V after extraction |
 
 The hand-over case was tried three times without RDY's wait for VDC:
@@ -142,7 +144,7 @@ The hand-over case was tried three times without RDY's wait for VDC:
 | Ready level raised to 2.34 V (dn 4.16 um long), so that the logic has headroom | 0.828 V |
 | Boosted pump gates of the table above, leak mended, VCTL 2.52 V mean | 0.821 V |
 
-In the one run whose inner nodes were saved (the boosted pump before the leak was mended), VDC fell once the delayed enable released the passive drive, stayed near 0.83 V for about 20 cycles with P1's gate near VDC, and then settled at 1.20 V. The comparators at VDC near 1.3 V and ss_cold hold the switches off, so only the body diodes conduct. A bias that does not starve at low VDC is the lever for both this and midrange_toff. A bias from VCTL through a 450 kOhm resistor (an ideal resistor, `doc/studies/forced.sp` on the schematics with VCTL held at 2.4 V) gave VDC 1.16, 1.22 and 1.09 V at 10 kOhm against 1.17, 1.21 and 1.33 V with the drawn bias, no better: at VDC near a PMOS threshold the input pair has no headroom whatever its bias.
+In the one run whose inner nodes were saved (the boosted pump before the leak was mended), VDC fell once the delayed enable released the passive drive, stayed near 0.83 V for about 20 cycles with P1's gate near VDC, and then settled at 1.20 V. The comparators at VDC near 1.3 V and ss_cold hold the switches off, so only the body diodes conduct. A bias that does not starve at low VDC is the lever for both this and midrange_toff. A second pump stage that runs only at low input, for example only while VDC lies below a level under the VDC trip, might lift the ceiling without the loss at 2.5 V peak; it was not tried. A bias from VCTL through a 450 kOhm resistor (an ideal resistor, `doc/studies/forced.sp` on the schematics with VCTL held at 2.4 V) gave VDC 1.16, 1.22 and 1.09 V at 10 kOhm against 1.17, 1.21 and 1.33 V with the drawn bias, no better: at VDC near a PMOS threshold the input pair has no headroom whatever its bias.
 
 Earlier attempts, from the control rail's first landing (decks outside the repository, not kept), all with mv leaking:
 
