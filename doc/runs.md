@@ -83,6 +83,7 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 17 landing (commit 97d9230) | 2 cores (taskset), beside schematic studies on three others | 36 min 1 s | frontend spec 1730 s, frontend faults 235 s, frontend drc 225 s, pytest 114 s |
 | `signoff run signoff/frontend.toml -j 7`, issue 17 landing (pump ties, MODE, mv on VS, mode_hold bench) | 8 cores | 10 min 57 s | spec 490 s (rail 221 to 363 s a run), drc 203 s, faults 165 s |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 16 landing (commit 0e287f1) | 2 cores (taskset), beside `make injection-study` on three others | 28 min 2 s | frontend spec 1284 s, frontend drc 216 s, frontend faults 208 s, pytest 103 s |
 | `make injection-study`, issue 16 landing | 8 cores, beside the CI run above | 6 min 25 s | 12 runs, three at a time |
