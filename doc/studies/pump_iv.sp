@@ -18,8 +18,9 @@ Xctl ac1 ac2 vdc vc 0 en rdy 0 control
 Rload vdc 0 {rload}
 
 * Bare copies of the pump's switches with 50 mV across, gate drives at the
-* stroke's peak: ms and mn1 charge the flying capacitor from VDC, mp1 and mq
-* pass its charge to VCTL. mp1's body is its source here.
+* stroke's peak with the AC node's swing taken as the input peak: ms and mn1
+* charge the flying capacitor from VDC, mp1 and mq pass its charge to VCTL.
+* mp1's body is its source here.
 .param drop=0.05
 Bsc sc 0 V=v(vdc)
 Bdc dc 0 V=v(vdc)-{drop}

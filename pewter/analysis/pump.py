@@ -10,6 +10,8 @@ from ..cell import check_number
 
 # Steps a cycle of the stroke integral
 STEPS = 2000
+# Capacitor voltage in V below the lowest it can settle at, the lower end of the search
+BRACKET_V = 1.0
 
 
 @dataclass(frozen=True)
@@ -77,6 +79,6 @@ class Stroke:
 
         # The capacitor holds VDC less the low at most, and charges no further than VCTL less the high
         top = self.vdc - self.low
-        bottom = min(top, self.vctl - self.high) - 1.0
+        bottom = min(top, self.vctl - self.high) - BRACKET_V
         settled = brentq(lambda held: self.cycle(held)[0] - held, bottom, top + 1e-9, xtol=1e-9)
         return 2 * self.frequency * self.cycle(settled)[1]
