@@ -87,10 +87,10 @@ wire-study: all
 # Study benches of doc/studies beside the project's own, for signoff sim, outside CI
 study-config: $(STUDY)/frontend_study.toml
 
-$(STUDY)/frontend_study.toml: signoff/frontend.toml doc/studies/studies.toml
+$(STUDY)/frontend_study.toml: signoff/frontend.toml doc/studies/studies.toml doc/studies/crossings.toml
 	mkdir -p $(STUDY)
 	sed -e 's|^include = |name = "frontend"\ninclude = |' signoff/frontend.toml > $@
-	cat doc/studies/studies.toml >> $@
+	cat doc/studies/studies.toml doc/studies/crossings.toml >> $@
 
 # Hand analysis against the bridge bench over load and input peak, outside CI
 characterise: all

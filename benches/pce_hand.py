@@ -80,8 +80,21 @@ def supply_table(figures):
                        currents=tuple(1e-6 * figures[supply_name(volt)] for volt in SUPPLY_VOLTAGES))
 
 
+def corner_in_use(environ=os.environ):
+    """Temperature and resistor corner of the run, from the configuration that signoff runs."""
+    temp, res = environ.get("SIGNOFF_TEMP"), environ.get("SIGNOFF_RES")
+    if not temp or not res:
+        raise LogError("the corner must be given, or its temperature and resistor corner set by signoff "
+                       "(SIGNOFF_TEMP and SIGNOFF_RES), to scale the switches' wiring")
+    try:
+        return float(temp), res
+    except ValueError:
+        raise LogError(f"SIGNOFF_TEMP = {temp!r} is not a number") from None
+
+
 def switch_wiring(corner, record=wiring.RECORD):
-    """Wiring of the NMOS and the PMOS switch at a corner of the front end, in Ohm."""
+    """Wiring of the NMOS and the PMOS switch at a corner, in Ohm: a name in the limits file, or a pair of
+    temperature and resistor corner."""
     switches = wiring.recorded_switches(record)
     ohms = {}
     for kind, switch in design.bridge_switches().items():
@@ -120,14 +133,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the bridge bench's PCE with the hand analysis.")
     parser.add_argument("--log", required=True, help="the bench's ngspice log")
     parser.add_argument("--op", required=True, help="the log of the operating point (benches/hand_op.py)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
-                        help="corner of the run, for the switches' wiring (default $SIGNOFF_CORNER)")
+    parser.add_argument("--corner", help="corner of the limits file, for the switches' wiring (default: the "
+                        "temperature and resistor corner that signoff sets)")
     args = parser.parse_args(argv)
     try:
-        if not args.corner:
-            raise LogError("the corner must be given, or set by signoff, to scale the switches' wiring")
+        corner = args.corner or corner_in_use()
         figures = read_figures(args.log, args.op)
-        operating, devices = model_inputs(figures, args.corner)
+        operating, devices = model_inputs(figures, corner)
         prediction = predict(operating, devices)
     except UnknownSwitch as error:
         # A layout with other switches (a planted fault) keeps the bench's own

@@ -297,19 +297,44 @@ def test_vdc_past_the_table_fails(tmp_path):
     assert "model_error_pct" not in done.stdout
 
 
+def without_corner():
+    return {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+
+
 def test_missing_corner_fails(tmp_path):
-    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_CORNER"}
-    done = cli(tmp_path, log_texts(), corner=None, env=env)
+    done = cli(tmp_path, log_texts(), corner=None, env=without_corner())
+    assert done.returncode != 0 and "corner must be given" in done.stderr
+    done = cli(tmp_path, log_texts(), corner=None, env=without_corner() | {"SIGNOFF_TEMP": "27"})
     assert done.returncode != 0 and "corner must be given" in done.stderr
     done = cli(tmp_path, log_texts(), corner="nocorner")
     assert done.returncode != 0 and "no corner 'nocorner'" in done.stderr
 
 
-def test_corner_from_signoff(tmp_path):
-    env = os.environ | {"SIGNOFF_CORNER": "ss_cold"}
-    figures = printed(cli(tmp_path, log_texts(), corner=None, env=env))
-    assert figures["model_wire_n_ohm"] == pytest.approx(2.553, abs=0.001)
-    assert figures["model_wire_p_ohm"] == pytest.approx(3.018, abs=0.001)
+@pytest.mark.parametrize("temp, res, words", [("abc", "typ", "not a number"), ("27", "medium", "no resistor corner"),
+                                              ("nan", "typ", "finite")])
+def test_garbled_corner_from_signoff_fails(tmp_path, temp, res, words):
+    env = without_corner() | {"SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_RES": res}
+    done = cli(tmp_path, log_texts(), corner=None, env=env)
+    assert done.returncode != 0 and words in done.stderr
+    assert "model_error_pct" not in done.stdout
+
+
+# The wiring depends on the temperature and the resistor corner alone, so each
+# crossing of the corners takes the wiring of the locked corner that shares them.
+@pytest.mark.parametrize("name, temp, res, wire_n, wire_p", [
+    ("ss_cold", "-40", "high", 2.553, 3.018),
+    ("ss_hot", "85", "low", 1.108, 1.785),
+    ("ff_cold", "-40", "high", 2.553, 3.018),
+    ("fs", "27", "typ", 1.692, 2.385),
+])
+def test_corner_from_signoff(tmp_path, name, temp, res, wire_n, wire_p):
+    print(f"signoff runs the bench at {name}, {temp} C with the {res} resistor corner")
+    env = without_corner() | {"SIGNOFF_CORNER": name, "SIGNOFF_TEMP": temp, "SIGNOFF_RES": res}
+    done = cli(tmp_path, log_texts(), corner=None, env=env)
+    assert done.returncode == 0
+    figures = printed(done)
+    assert figures["model_wire_n_ohm"] == pytest.approx(wire_n, abs=0.001)
+    assert figures["model_wire_p_ohm"] == pytest.approx(wire_p, abs=0.001)
 
 
 def test_missing_kit_fails(tmp_path):

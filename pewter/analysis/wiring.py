@@ -1,6 +1,7 @@
 # Switch wiring at the kit's resistor corners
 
 import json
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -29,6 +30,7 @@ PARAMETERS = {
 # Corner files of the kit for each resistor corner
 RESISTOR_CORNERS = {
     None: "res_typical__cap_typical.spice",
+    "typ": "res_typical__cap_typical.spice",
     "high": "res_high__cap_high.spice",
     "low": "res_low__cap_low.spice",
 }
@@ -84,14 +86,31 @@ def corners(limits=LIMITS):
     return {corner["name"]: (float(corner["temp"]), corner.get("res")) for corner in data["corner"]}
 
 
+def conditions(corner, limits=LIMITS):
+    """Temperature and resistor corner of a corner given by name, or given as the pair itself."""
+    if isinstance(corner, tuple):
+        temp, res = corner
+    else:
+        known = corners(limits)
+        if corner not in known:
+            raise KitError(f"no corner {corner!r} in {limits}")
+        temp, res = known[corner]
+    if res not in RESISTOR_CORNERS:
+        raise KitError(f"no resistor corner {res!r} in the kit, only {', '.join(map(str, RESISTOR_CORNERS))}")
+    if not isinstance(temp, (int, float)) or not math.isfinite(temp):
+        raise KitError(f"the temperature must be a finite number, not {temp!r}")
+    return float(temp), res
+
+
 def corner_factor(kind, corner, kit_root=None, limits=LIMITS):
-    """Resistance of one kind of wiring at a corner, over what Magic extracts."""
+    """Resistance of one kind of wiring at a corner, over what Magic extracts.
+
+    The corner is a name from the limits file, or a pair of temperature in C
+    and resistor corner for one that the file does not name.
+    """
     if kind not in PARAMETERS:
         raise KitError(f"no kit parameter for wiring of kind {kind!r}")
-    known = corners(limits)
-    if corner not in known:
-        raise KitError(f"no corner {corner!r} in {limits}")
-    temp, res = known[corner]
+    temp, res = conditions(corner, limits)
     value, coefficient = PARAMETERS[kind]
     folder = combined(kit_root)
     typical = read_parameter(folder / "rescap" / RESISTOR_CORNERS[None], value)
