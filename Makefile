@@ -20,7 +20,7 @@ PEWTER_SOURCES := $(shell find pewter -name '*.py' -o -name '*.j2')
 XSCHEM_HOME := $(BUILD)/xschem/home
 XSCHEM := HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all layouts schematics test clean check-kit wire-study injection-study characterise study-config
+.PHONY: all layouts schematics test clean check-kit wire-study injection-study characterise study-config crossings
 
 all: layouts schematics
 
@@ -91,6 +91,10 @@ $(STUDY)/frontend_study.toml: signoff/frontend.toml doc/studies/studies.toml doc
 	mkdir -p $(STUDY)
 	sed -e 's|^include = |name = "frontend"\ninclude = |' signoff/frontend.toml > $@
 	cat doc/studies/studies.toml doc/studies/crossings.toml >> $@
+
+# Shortest benches at the crossings of the corners, outside CI
+crossings: all $(STUDY)/frontend_study.toml
+	$(PYTHON) benches/crossings.py --record tests/cases/crossings.json
 
 # Hand analysis against the bridge bench over load and input peak, outside CI
 characterise: all

@@ -5,22 +5,46 @@ import math
 import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:$|from|at|targ)", re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# Any line that reads 'name = ...' is taken as a figure, so that a garbled one fails rather than drops out
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
+VALUE = re.compile(rf"\s*({NUMBER})(?:\s+[A-Za-z]\w*\s*=.*)?\s*")
+# ngspice reports a failed measure in its own error lines, and a measure that rests on it as 'name = failed'
+FAILED = re.compile(r"^\s*(?:error:\s*measure\s+(\w+)|\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed!)", re.I)
 LOGS = ("run.log", "post.log")
 
-# Largest difference allowed for each kind of figure, by the end of its name
+# Largest difference allowed for each kind of figure, by the end of its name.
+# Counts such as RDY's rises must be equal at both steps, because a rise more
+# or less is a real difference rather than step noise. Currents, resistances
+# and figures without a unit have no tolerance in the rule and are only listed.
 TOLERANCES = (
     ("_pct", 0.2, "points"),
     ("_v", 0.005, "V"),
     ("_mv", 5.0, "mV"),
     ("_ns", 0.2, "ns"),
     ("_us", 0.0002, "us"),
+    ("_rises", 0, "count"),
 )
+UNCOVERED = "not covered by the rule"
 
 
 class CompareError(Exception):
-    """A run folder is missing or its figures cannot be paired."""
+    """The two output folders cannot be paired run by run."""
+
+
+class Row(NamedTuple):
+    """One figure at both steps. agrees is None for a figure that the rule does not cover."""
+
+    run: str
+    figure: str
+    fine: float
+    coarse: float
+    difference: float
+    allowed: float
+    unit: str
+    agrees: bool | None
 
 
 def tolerance(name):
@@ -37,17 +61,44 @@ def run_key(folder):
     return f"{folder.parent.name}/{corner}"
 
 
-def figures(folder):
-    """Each figure that the folder's logs print exactly once."""
-    found = {}
-    for name in LOGS:
-        path = folder / name
-        if name == "run.log" and not path.is_file():
-            raise CompareError(f"{path} is missing")
-        if path.is_file():
-            for figure, value in FIGURE.findall(path.read_text(errors="replace")):
-                found.setdefault(figure, []).append(float(value))
-    return {name: values[0] for name, values in found.items() if len(values) == 1}
+def printed(folder):
+    """Every text printed after 'name =' in the folder's logs, by name, and the names of failed measures."""
+    texts, failed = {}, set()
+    for log in LOGS:
+        path = folder / log
+        if log != "run.log" and not path.exists():
+            continue
+        try:
+            lines = path.read_text(errors="replace").split("\n")
+        except OSError as error:
+            raise CompareError(f"cannot read {path}: {error.strerror}") from None
+        for line in lines:
+            failure = FAILED.match(line)
+            assignment = ASSIGNMENT.match(line)
+            if failure:
+                failed.add((failure[1] or failure[2]).lower())
+            elif assignment:
+                texts.setdefault(assignment[1].lower(), []).append(assignment[2].strip())
+    return texts, failed
+
+
+def reading(logs, name):
+    """The value of one figure in a folder's logs, or None and what is wrong with it."""
+    texts, failed = logs
+    found = texts.get(name, [])
+    if name in failed or any(text.lower() == "failed" for text in found):
+        return None, "is printed as failed"
+    if not found:
+        return None, "is missing"
+    if len(found) > 1:
+        return None, f"is printed {len(found)} times ({', '.join(found)})"
+    match = VALUE.fullmatch(found[0])
+    if not match:
+        return None, f"reads {found[0]!r}, which is not a number"
+    value = float(match[1])
+    if not math.isfinite(value):
+        return None, f"reads {found[0]!r}, which is not finite"
+    return value, None
 
 
 def runs(out):
@@ -62,25 +113,43 @@ def runs(out):
 
 
 def compare(fine_out, coarse_out):
-    """Rows of (run, figure, fine, coarse, difference, allowed, unit, agrees) for every covered figure."""
+    """Rows for every figure that either step prints, and the problems that stop a figure being compared."""
     fine, coarse = runs(fine_out), runs(coarse_out)
     if set(fine) != set(coarse):
         raise CompareError(f"the runs differ: {sorted(set(fine) ^ set(coarse))}")
-    rows = []
+    rows, problems = [], []
     for key in sorted(fine):
-        first, second = figures(fine[key]), figures(coarse[key])
-        covered = [name for name in sorted(first) if tolerance(name)]
-        if not covered:
-            raise CompareError(f"{key} prints no figure that the rule covers")
-        for name in covered:
-            if name not in second:
-                raise CompareError(f"{key}: {name} is printed at one step only")
-            allowed, unit = tolerance(name)
-            difference = abs(second[name] - first[name])
-            if not math.isfinite(difference):
-                raise CompareError(f"{key}: {name} is not finite")
-            rows.append((key, name, first[name], second[name], difference, allowed, unit, difference <= allowed))
-    return rows
+        folders = fine[key], coarse[key]
+        try:
+            logs = [printed(folder) for folder in folders]
+        except CompareError as error:
+            problems.append(f"{key}: {error}")
+            continue
+
+        # A folder that prints nothing, such as an unfinished run, is reported once rather than for each figure
+        empty = [folder for folder, (texts, failed) in zip(folders, logs) if not texts and not failed]
+        if empty:
+            problems.extend(f"{key}: {folder} prints no figure" for folder in empty)
+            continue
+
+        # Every name from either step, failed ones included
+        names = sorted(set().union(*(set(texts) | failed for texts, failed in logs)))
+        for name in names:
+            readings = [reading(one, name) for one in logs]
+            troubles = [f"{name} {trouble} ({folder})" for (_, trouble), folder in zip(readings, folders) if trouble]
+            if troubles:
+                problems.extend(f"{key}: {trouble}" for trouble in troubles)
+                continue
+            first, second = (value for value, _ in readings)
+            difference = abs(second - first)
+            limit = tolerance(name)
+            if limit is None:
+                rows.append(Row(key, name, first, second, difference, math.nan, "", None))
+            else:
+                rows.append(Row(key, name, first, second, difference, *limit, difference <= limit[0]))
+    if not any(row.agrees is not None for row in rows):
+        problems.append("no run prints a figure that the rule covers at both steps")
+    return rows, problems
 
 
 def main(argv=None):
@@ -89,16 +158,24 @@ def main(argv=None):
     parser.add_argument("coarse", help="output folder of the run at the coarse step")
     args = parser.parse_args(argv)
     try:
-        rows = compare(args.fine, args.coarse)
+        rows, problems = compare(args.fine, args.coarse)
     except CompareError as error:
         print(f"compare_step: error: {error}", file=sys.stderr)
         return 1
-    for key, name, first, second, difference, allowed, unit, agrees in rows:
-        verdict = "agrees" if agrees else "DIFFERS"
-        print(f"{key:32} {name:20} {first:12.6g} {second:12.6g} {difference:10.4g} {unit:6} {verdict}")
-    missed = sum(not row[-1] for row in rows)
-    print(f"compare_step: {len(rows) - missed} of {len(rows)} figures agree")
-    return 1 if missed else 0
+
+    # One line a figure, then the problems and the count
+    for row in rows:
+        verdict = UNCOVERED if row.agrees is None else "agrees" if row.agrees else "DIFFERS"
+        print(f"{row.run:32} {row.figure:20} {row.fine:12.6g} {row.coarse:12.6g} {row.difference:10.4g} "
+              f"{row.unit:6} {verdict}")
+    for problem in problems:
+        print(f"compare_step: error: {problem}", file=sys.stderr)
+    covered = [row for row in rows if row.agrees is not None]
+    agree = sum(row.agrees for row in covered)
+    errors = f"{len(problems)} error" + ("" if len(problems) == 1 else "s")
+    print(f"compare_step: {agree} of {len(covered)} figures agree, {len(rows) - len(covered)} more are {UNCOVERED}, "
+          f"{errors}")
+    return 1 if problems or agree < len(covered) else 0
 
 
 if __name__ == "__main__":

@@ -21,8 +21,9 @@ Bvs vsx 0 V=v(xctl.xr.vs)-v(vctl)/2
 .tran 10n {t3+tr} 0 10n uic
 .save v(vdc) v(vctl) v(dsx) v(offx) v(vsx)
 
-* Ready level and regulation trip
-.meas tran ready_v find v(vctl) when v(dsx)=0 fall=1 from=0.5u to={tr}
+* Ready level and regulation trip. A ready detector that falls more than once
+* is read at its last fall, above which it holds.
+.meas tran ready_v find v(vctl) when v(dsx)=0 fall=last from=0.5u to={tr}
 .meas tran reg_trip_v find v(vctl) when v(offx)=0 rise=1 from=0.5u to={tr}
 
 * VDC trip rising and falling near VCTL, and rising under a VCTL of 5 V

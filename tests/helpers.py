@@ -1,6 +1,7 @@
 # Running the project's scripts from unit cases
 
 import importlib.util
+import math
 import os
 import re
 import subprocess
@@ -17,6 +18,44 @@ def run_script(script, *args, timeout=120):
     print(f"  {script.name} {' '.join(map(str, args))} -> exit {done.returncode}: "
           f"{(done.stdout + done.stderr).strip()[:200]}", flush=True)
     return done
+
+
+class ScriptFailed(RuntimeError):
+    """A script or deck that a case runs crashed or left out a figure.
+
+    It is no AssertionError, so a listed miss cannot hide it.
+    """
+
+
+def one_each(found, names, source):
+    """Each named figure from lists of what was found, exactly once and finite."""
+    figures = {}
+    for name in names:
+        values = found.get(name, [])
+        if len(values) != 1:
+            raise ScriptFailed(f"{source} gives {name} {len(values)} times, not once")
+        try:
+            figures[name] = float(values[0])
+        except (TypeError, ValueError):
+            raise ScriptFailed(f"{source} gives {name} = {values[0]!r}, which is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise ScriptFailed(f"{source} gives {name} = {values[0]}, which is not finite")
+    return figures
+
+
+def script_figures(done, names):
+    """The named figures that a finished script printed as NAME = VALUE lines.
+
+    The script must have exited 0 and printed each exactly once and finite.
+    """
+    command = [done.args] if isinstance(done.args, str) else [str(arg) for arg in done.args]
+    script = Path(command[1] if len(command) > 1 else command[0]).name
+    if done.returncode != 0:
+        raise ScriptFailed(f"{script} exited {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", done.stdout):
+        found.setdefault(name, []).append(value)
+    return one_each(found, names, script)
 
 
 def assert_refused(done, words, script):

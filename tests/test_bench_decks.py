@@ -13,10 +13,17 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 DECKS = {"bridge": ["rectifier", "control"], "heavy": ["rectifier", "control"], "passive": ["rectifier", "control"],
          "rail": ["rectifier", "control"], "handover": ["rectifier", "control"], "midrange": ["rectifier", "control"],
-         "levels": ["control"], "hand_op": ["drivers", "control"],
+         "levels": ["control"], "mode_hold": ["control"], "hand_op": ["drivers", "control"],
          "esr": ["power_path"],
          "switch": ["switch_n_w200_l0p5_f20_i25_s", "switch_p_w400_l0p5_f40_i25_d"],
          "mim": ["mim_u30_r10_c11_ring_m5"]}
+
+
+def test_every_deck_is_listed():
+    found = sorted(path.stem for path in BENCHES.glob("*.sp"))
+    print(f"decks in benches: {', '.join(found)}", flush=True)
+    assert sorted(DECKS) == found, f"unlisted decks {sorted(set(found) - set(DECKS))}, " \
+                                   f"listed but missing {sorted(set(DECKS) - set(found))}"
 
 
 def text_of(path):

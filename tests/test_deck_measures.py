@@ -104,6 +104,69 @@ def test_garbled_stand_in_fails(tmp_path):
         helpers.run_stand_in(BENCHES / "bridge.sp", cells().replace("V=svdc(time)\n", "V=svdc(time\n"), tmp_path)
 
 
+@pytest.mark.parametrize("delay1, delay2", [(1.2e-9, -0.7e-9), (-0.4e-9, 0.9e-9)], ids=["gate1_later", "gate2_later"])
+def test_midrange_takes_the_later_turn_off(tmp_path, delay1, delay2):
+    print(f"midrange deck on a stand-in rectifier: gate delays {delay1 * 1e9:g} and {delay2 * 1e9:g} ns", flush=True)
+    # The midrange peak of 3 V must swing the AC nodes through a 1 V VDC
+    stand_in = cells(v0=1.0, slope=0, ripple=0.05, delay1=delay1, delay2=delay2)
+    log, figures = helpers.run_stand_in(BENCHES / "midrange.sp", stand_in, tmp_path)
+    first, second, later = (figures[name][0] for name in ("toff1_ns", "toff2_ns", "toff_ns"))
+    print(f"  toff1_ns {first:.4f}, toff2_ns {second:.4f}, toff_ns {later:.4f}")
+    assert first == pytest.approx(delay1 * 1e9, abs=0.05)
+    assert second == pytest.approx(delay2 * 1e9, abs=0.05)
+    assert later == pytest.approx(max(first, second), abs=1e-6)
+    assert later == pytest.approx(max(delay1, delay2) * 1e9, abs=0.05)
+
+
+def test_midrange_without_a_crossing_fails(tmp_path):
+    # With VDC at 1.5 V the AC nodes never fall through it, and ngspice prints toff_ns from a stale toff1_ns
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        helpers.run_stand_in(BENCHES / "midrange.sp", cells(v0=1.5, slope=0, ripple=0.05), tmp_path)
+
+
+# Control cell drawing set currents from AC2 and VCTL, as the mode-hold bench sees it
+HOLD_CONTROL = """\
+* stand-in control cell: {about}
+.subckt control ac1 ac2 vdc vctl vss en rdy mode
+Iac2 {ac2}
+Ictl vctl vss dc {vctl}
+Rrdy rdy vss 1meg
+.ends control
+"""
+HOLD_CURRENTS = {
+    "sine_on_dc": ("3 uA plus a sine of 8 uA, 4 uA from VCTL", "ac2 vss sin(3u 8u 13.56e6)", "4u",
+                   (9 + 64 / 2) ** 0.5, 4.0),
+    "square_returning": ("a square of 5 uA each way, 2 uA back into VCTL",
+                         "ac2 vss pulse(-5u 5u 0 1p 1p {0.5/freq-1p} {1/freq})", "-2u", 5.0, -2.0),
+}
+
+
+@pytest.mark.parametrize("case", HOLD_CURRENTS)
+def test_mode_hold_currents_against_hand(tmp_path, case):
+    about, ac2, vctl, rms, drawn = HOLD_CURRENTS[case]
+    print(f"mode_hold deck on a stand-in control cell: {about}", flush=True)
+    stand_in = HOLD_CONTROL.format(about=about, ac2=ac2, vctl=vctl)
+    log, figures = helpers.run_stand_in(BENCHES / "mode_hold.sp", stand_in, tmp_path)
+    print(f"  iac2_ua {figures['iac2_ua']} against {rms:.5g}, ictl_ua {figures['ictl_ua']} against {drawn:g}")
+    assert figures["iac2_ua"] == [pytest.approx(rms, rel=2e-3)]
+    assert figures["ictl_ua"] == [pytest.approx(drawn, rel=2e-3)]
+
+
+BROKEN_AC2 = {
+    "missing_node": "ac2 sin(3u 8u 13.56e6)",
+    "unknown_parameter": "ac2 vss sin(3u {iamp} 13.56e6)",
+    "ac2_shorted": "ac2 vss dc 0\nVshort ac2 vss 0",
+}
+
+
+@pytest.mark.parametrize("case", BROKEN_AC2)
+def test_mode_hold_on_a_broken_stand_in_fails(tmp_path, case):
+    print(f"mode_hold deck with a broken stand-in: {case}", flush=True)
+    stand_in = HOLD_CONTROL.format(about=case, ac2=BROKEN_AC2[case], vctl="4u")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        helpers.run_stand_in(BENCHES / "mode_hold.sp", stand_in, tmp_path)
+
+
 # Primitive benches: resistors stand in for the switches and ideal capacitors for the MIM units
 SWITCHES = """\
 * stand-in switches with wiring of 1.5 Ohm (NMOS) and 2 Ohm (PMOS) in series

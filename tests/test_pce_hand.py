@@ -138,6 +138,25 @@ def test_supply_interpolated_between_two_points():
     assert table.at(3.75) == pytest.approx(408.88007969e-6, abs=1e-15)
 
 
+def four_points():
+    return SupplyTable(voltages=(3.0, 3.25, 3.5, 3.75),
+                       currents=(224.87983419e-6, 280.10373637e-6, 340.64392871e-6, 408.88007969e-6))
+
+
+@pytest.mark.parametrize("vdc, current", [(3.0, 224.87983419e-6), (3.75, 408.88007969e-6)])
+def test_supply_exactly_at_each_end(vdc, current):
+    found = four_points().at(vdc)
+    print(f"supply at {vdc} V, an end of the table: {found * 1e6:.8f} uA, {current * 1e6:.8f} uA recorded")
+    assert found == pytest.approx(current, abs=1e-15)
+
+
+@pytest.mark.parametrize("vdc", [2.999, 3.751, float("nan")])
+def test_supply_just_past_each_end_is_refused(vdc):
+    print(f"supply at {vdc} V, past a table of 3.0 to 3.75 V")
+    with pytest.raises(ValueError, match="outside the supply table, which covers 3 to 3.75 V"):
+        four_points().at(vdc)
+
+
 def test_supply_at_the_model_vdc_by_hand_iteration():
     # The hand-worked point above settles at 3.51516 V whatever the lost current, because the storage
     # carries the load alone. Iterating by hand from 3.3 V on a table of 200 uA at 3.25 V and 400 uA at 3.75 V:
@@ -419,7 +438,8 @@ def test_heavy_load_at_3v_within_the_band(tmp_path, load):
     for name, value in figures.items():
         lines[name in TRANSIENT].append(f"{name} = {value}")
     done = cli(tmp_path, ("\n".join(lines[True]) + "\n", "\n".join(lines[False]) + "\n"), corner="tt")
-    assert done.returncode == 0
-    error = printed(done)["model_error_pct"]
+
+    # Check the run outside any assert, so that only the band can be the listed miss
+    error = helpers.script_figures(done, ["model_error_pct"])["model_error_pct"]
     print(f"3 V peak into {load} Ohm: model_error_pct {error} points against the 5-point band")
     assert error <= 5

@@ -251,23 +251,43 @@ def test_truncated_file(tmp_path, binary):
         assert_refused(cli(cut), "truncated|cut short")
 
 
-@pytest.mark.parametrize("pair", ["plates", "plate_vctl", "plate_vss"])
+# Plate voltages (x1, x2, VCTL) at one sample, putting 5.6 V across exactly one pair, 0.1 V past the row's
+# 5.5 V, and at most 2.8 V across each other pair
+STRESSED = {
+    "x1_over_x2": (2.8, -2.8, 0.0),
+    "x2_over_x1": (-2.8, 2.8, 0.0),
+    "x1_under_vctl": (0.0, 2.8, 5.6),
+    "x2_under_vctl": (2.8, 0.0, 5.6),
+    "x1_over_vss": (5.6, 2.8, 5.6),
+    "x2_over_vss": (2.8, 5.6, 5.6),
+}
+
+
+def stressed(plant):
+    """The plain run with plate voltages planted at given sample indices."""
+    found = vectors(grid())
+    for index, (x1, x2, vctl) in plant.items():
+        found["v(xctl.x1)"][index], found["v(xctl.x2)"][index], found["v(vctl)"][index] = x1, x2, vctl
+    return found
+
+
+@pytest.mark.parametrize("pair", STRESSED)
 @pytest.mark.parametrize("place", ["first", "last"])
 def test_pump_stress_at_either_end(tmp_path, place, pair):
-    # One sample at the first or the last point puts 5.6 V across one pair, 0.1 V past the row's 5.5 V,
-    # and at most 2.8 V across the others
-    time = grid()
-    found = vectors(time)
-    index = 0 if place == "first" else -1
-    x1, x2, vctl = found["v(xctl.x1)"], found["v(xctl.x2)"], found["v(vctl)"]
-    x1[index], x2[index], vctl[index] = {
-        "plates": (-2.8, 2.8, 0.0),
-        "plate_vctl": (2.8, 0.0, 5.6),
-        "plate_vss": (5.6, 2.8, 5.6),
-    }[pair]
+    found = stressed({0 if place == "first" else -1: STRESSED[pair]})
     figures = printed(cli(write_raw(tmp_path / "run.raw", found)))
     print(f"{place} sample, {pair}: pump_stress_v {figures['pump_stress_v']} V", flush=True)
     assert figures["pump_stress_v"] == pytest.approx(5.6, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", ["plates_first", "plates_last"])
+def test_pump_stress_takes_the_higher_of_two(order):
+    # 5.6 V across the plates and 5.3 V from x1 to VSS, at opposite ends of the run
+    plates, plate = (2.8, -2.8, 0.0), (5.3, 2.8, 5.3)
+    plant = {0: plates, -1: plate} if order == "plates_first" else {0: plate, -1: plates}
+    result, _ = rail_figures.figures(stressed(plant))
+    print(f"{order}: pump_stress_v {result['pump_stress_v']} V", flush=True)
+    assert result["pump_stress_v"] == pytest.approx(5.6, abs=1e-9)
 
 
 def test_pump_stress_of_the_plain_run():

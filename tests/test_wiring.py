@@ -101,3 +101,10 @@ def test_unknown_corner_or_kind_fails():
         wiring.share_pct({"met1": 1.0}, 0, "tt")
     with pytest.raises(wiring.KitError, match="no wiring"):
         wiring.wiring_ohm({}, "tt")
+
+
+@pytest.mark.parametrize("ohm", [float("nan"), float("inf"), -0.1, "1.0", None])
+def test_garbled_wiring_part_fails(ohm):
+    print(f"a met1 part of {ohm!r} Ohm")
+    with pytest.raises(wiring.KitError, match="wiring part met1"):
+        wiring.share_pct({"met1": ohm}, 10.0, "ss_cold")

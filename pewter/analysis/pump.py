@@ -72,13 +72,16 @@ class Stroke:
         """Output current in A of both halves with switches of no resistance."""
         return 2 * self.frequency * self.capacitance * max(self.vdc + self.high - self.low - self.vctl, 0.0)
 
+    def settled(self):
+        """Voltage across the flying capacitor at the start of a cycle (AC node at its middle, rising) in the
+        periodic steady state."""
+        # The capacitor holds VDC less the low at most, and charges no further than VCTL less the high
+        top = self.vdc - self.low
+        bottom = min(top, self.vctl - self.high) - BRACKET_V
+        return brentq(lambda held: self.cycle(held)[0] - held, bottom, top + 1e-9, xtol=1e-9)
+
     def current(self):
         """Output current in A of both halves in the periodic steady state."""
         if self.ideal() == 0:
             return 0.0
-
-        # The capacitor holds VDC less the low at most, and charges no further than VCTL less the high
-        top = self.vdc - self.low
-        bottom = min(top, self.vctl - self.high) - BRACKET_V
-        settled = brentq(lambda held: self.cycle(held)[0] - held, bottom, top + 1e-9, xtol=1e-9)
-        return 2 * self.frequency * self.cycle(settled)[1]
+        return 2 * self.frequency * self.cycle(self.settled())[1]

@@ -129,6 +129,9 @@ def wiring_ohm(parts, corner, **where):
     """Wiring resistance at a corner from its parts as extracted, in Ohm."""
     if not parts:
         raise KitError("no wiring parts given")
+    for kind, ohm in parts.items():
+        if not isinstance(ohm, (int, float)) or not math.isfinite(ohm) or ohm < 0:
+            raise KitError(f"the wiring part {kind} must be a finite resistance of at least 0 Ohm, not {ohm!r}")
     return sum(ohm * corner_factor(kind, corner, **where) for kind, ohm in parts.items())
 
 
