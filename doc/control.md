@@ -69,7 +69,9 @@ The study `doc/studies/pump_iv.sp` holds VCTL with a source and measures the rai
 | ff_hot | 2.3 V | 1.254 V | 562 Ohm | 632 Ohm | 97.4 uA | 121.3 uA | |
 | ff_hot | 2.5 V | 1.262 V | 556 Ohm | 621 Ohm | 29.1 uA | 55.4 uA | |
 
-The hand figure reads 1.25 to 1.9 times the simulation. It takes each switch at its best gate drive and leaves out the top plates' parasitic capacitance. The ideal figure is three to four times the simulation: on a sine the plate lies above VCTL only near the peak, and the switches' 600 to 750 Ohm against 29.2 pF (18 to 22 ns) pass only part of the charge in that window. `tests/test_pump_hand.py` holds the tt point at 2.3 V within a factor of 1.5 of the simulation.
+The hand figure reads 1.25 to 1.9 times the simulation. It takes each switch at its best gate drive and leaves out the top plates' parasitic capacitance. The ideal figure is three to four times the simulation: on a sine the plate lies above VCTL only near the peak, and the switches' 600 to 750 Ohm against 29.2 pF (18 to 22 ns) pass only part of the charge in that window.
+
+`tests/test_pump_hand.py` checks the model against a second simulation of the same stroke. The stand-in deck `tests/cases/pump_stroke.sp` drives two flying capacitors in antiphase through one-way resistive paths from ideal VDC and VCTL sources, with no kit device, and runs 100 cycles. At the tt point at 2.3 V the model gives 131.08 uA and the deck 131.09 uA. The case holds the current within 2 %, so the figure at twice or half its value fails, and so does the model with both resistances doubled (68.5 uA). At that point the current hardly depends on the flying capacitance or the frequency (either doubled gives 136.9 uA), and the current is symmetric in the two resistances, so a swap of the charge and delivery paths cannot show in it. The case therefore also holds the capacitor's settled voltage within 10 mV at 300 and 1200 Ohm in both orders (1.291 V and 1.093 V). The comparison with the transistor-level study above is kept as a sanity check, within a factor of 1.5, which does not catch a factor of 2.
 
 At ss_cold the active diodes draw 8.9 uA from VCTL at 2.4 V with no load and 7.8 uA into 10 kOhm, and the rail itself 0.2 to 0.4 uA (`doc/studies/forced.sp` and `control_op.sp` on the schematics). The pump gives about 67 uA at 2.4 V by simulation and 106 uA by hand, so at ss_cold VCTL settles near 2.7 V, as the rail bench shows (2.739 V lowest, the diodes not running). At tt the diodes draw 19 uA at 2.4 V and the rail 8 uA, also well within the pump's 75 uA. The pump is short at tt and ff_hot for another reason: once the diodes run, VDC falls from about 1.30 V to 1.06 V at tt and 1.02 V at ff_hot (extracted), and the pump's ceiling falls with it (What is not met).
 
