@@ -28,9 +28,11 @@ The second sign-off run is made even when the first one fails, and `make test` f
 
 `make wire-study` runs the bridge and heavy benches at tt on the rectifier extracted with wire resistance, one after the other, with `signoff sim`. At 0.1 ns each bench took about 25 minutes on one core; at the benches' present 0.5 ns the target has not been timed. The target is not part of `make test`. It runs both benches even when the first fails, and it then exits with an error if either bench failed or missed a row. Its figures go into the run table ([doc/runs.md](doc/runs.md)).
 
-`make characterise` runs the bridge bench with `signoff sim` at tt for loads of 0.3 to 1.3 kOhm and input peaks of 3 to 5 V and writes [doc/characterisation.md](doc/characterisation.md), which sets each simulated PCE beside the hand analysis's prediction. It took 3 min 27 s on three cores in its last run and is not part of `make test`.
+`make characterise` runs the bridge bench with `signoff sim` at tt for loads of 0.3 to 1.3 kOhm and input peaks of 3 to 5 V and writes [doc/characterisation.md](doc/characterisation.md), which sets each simulated PCE beside the hand analysis's prediction. It took about 7 minutes on three cores beside other simulations in its last run and is not part of `make test`.
 
-`make study-config` writes `build/study/frontend_study.toml`, a copy of `signoff/frontend.toml` with the study benches of `doc/studies/studies.toml` added, so that `signoff sim` can run them, as [doc/rules.md](doc/rules.md) shows. It is not part of `make test`.
+`make crossings` runs the levels and bridge benches and the midrange bench at 2.5 V peak with `signoff sim` at four crossings of the corners (ss at 85 C with low R and C, ff at -40 C with high R and C, and fs and sf at 27 C) and records every figure that a row judges in `tests/cases/crossings.json`, naming the commit it ran on. `tests/test_crossings.py` holds each recorded figure against its row. The target is not part of `make test`, and it took about 5 minutes, four runs at a time beside other simulations on an 8-core machine, in its last run.
+
+`make study-config` writes `build/study/frontend_study.toml`, a copy of `signoff/frontend.toml` with the study benches of `doc/studies/studies.toml` and the crossing corners of `doc/studies/crossings.toml` added, so that `signoff sim` can run them, as [doc/rules.md](doc/rules.md) shows. It is not part of `make test`.
 
 `make injection-study` measures the forward current of each switch's drain-to-body junction at every corner, in steady state and at cold start, and writes [doc/injection.md](doc/injection.md). It takes about 40 seconds on three cores and is not part of `make test`. The bridge note ([doc/bridge.md](doc/bridge.md)) explains the figures.
 
