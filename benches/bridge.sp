@@ -1,5 +1,5 @@
 Bridge bench: 4 V peak at 13.56 MHz into 1 kOhm, bridge mode
-.param peak=4 rload=1k ten=1u ncyc=55
+.param peak=4 rload=1k ten=1u ncyc=55 tmax=0.5n
 .include bridge_body.inc
 .include turnoff.inc
 

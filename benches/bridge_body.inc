@@ -8,7 +8,7 @@ Bpsrc psrc 0 V=-(v(nsrc)-v(ac2))*i(vsrc)
 Bpload pload 0 V=v(vdc)*v(vdc)/{rload}
 
 * Run from a zero state
-.param freq=13.56e6 twin={20/freq} tstop={ncyc/freq} tmax=0.5n
+.param freq=13.56e6 twin={20/freq} tstop={ncyc/freq}
 .tran {tmax} {tstop} 0 {tmax} uic
 
 * Keep the nets for the measures and the post script
