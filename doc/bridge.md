@@ -177,7 +177,7 @@ In a cycle each comparator is on for about a third of the time, so the table ove
 
 These come from the sign-off run of the issue 16 landing at a maximum step of 0.5 ns. Before this landing the model took the supply current at 3.3 V whatever the input and held no wiring, and it read 4.62 to 4.91 points high. On the log recorded from the wire-resistance run of the rectifier before this landing (tests/cases/pce_hand_wire_log.json, with its one current held over the whole table) the model now reads 4.68 points high, against 5.55 before. At 5 V peak into 1 kOhm (`signoff sim signoff/frontend.toml bridge --at peak=5`, outside CI) it reads 1.41 and 1.72 points off at tt and ss_cold and 10.70 points low at ff_hot, where the table's one comparator on all the time overstates the fold's load most.
 
-`make characterise` runs the bridge bench with `signoff sim` at tt over load and input peak, at the benches' 0.5 ns, and writes the characterisation table (`doc/characterisation.md`). In its run on commit 9f761a0c92 (about 7 minutes, three runs at a time beside other simulations on an 8-core machine) the model reads 0.18 to 9.22 points off over the whole sweep of 3 to 5 V peak and 0.3 to 1.3 kOhm. It stays within the 5-point band everywhere except at 3 V peak into 0.3 and 0.5 kOhm (9.22 and 5.91 points high), where VDC is near 2 V, the turn-off is slow and the drivers' switching losses, which the model leaves out, are large against the output. Those two points are a unit case with the inputs recorded from that run, listed as `misses:pce_hand_model_3v`.
+`make characterise` runs the bridge bench with `signoff sim` at tt over load and input peak, at the bridge bench's 0.5 ns, and writes the characterisation table (`doc/characterisation.md`). In its run on commit 9f761a0c92 (about 7 minutes, three runs at a time beside other simulations on an 8-core machine) the model reads 0.18 to 9.22 points off over the whole sweep of 3 to 5 V peak and 0.3 to 1.3 kOhm. It stays within the 5-point band everywhere except at 3 V peak into 0.3 and 0.5 kOhm (9.22 and 5.91 points high), where VDC is near 2 V, the turn-off is slow and the drivers' switching losses, which the model leaves out, are large against the output. Those two points are a unit case with the inputs recorded from that run, listed as `misses:pce_hand_model_3v`.
 
 The unit cases in `tests/test_pce_hand.py` compare the model with an operating point worked by hand in the test's comments (4 V peak, 29 Ohm, 1 kOhm and no ripple, 90.078 %), check the conduction angle either side of the load at which VDC falls through half the peak, swap unequal switches and gates, and feed the post script a recorded log of the ff_hot run with figures missing, garbled or repeated.
 

@@ -102,7 +102,7 @@ Below the VDC trip VCTL lies above VDC, by up to the input peak, so the active d
 
 ## Results
 
-The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V peak for 95 cycles (7.0 us) and at 5 V peak for 60 cycles (4.4 us). EN is high from the start, so RDY follows the detectors. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only, for 95 cycles. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V, `rdy_rises` counts RDY's rises through that level after a fall below it less a fifth of VCTL, `vctl_drift_pct` is the change of mean VCTL between the last two 20-cycle windows, and `pump_stress_v` is the pump's highest terminal voltage (Stopped pump). The rail bench keeps a maximum step of 0.1 ns and the hand-over bench 0.5 ns (run table, Maximum step). The figures come from the sign-off run of this landing; the issue 16 landing's are in brackets.
+The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V peak for 75 cycles (5.5 us) and at 5 V peak for 50 cycles (3.7 us). EN is high from the start, so RDY follows the detectors. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only, for 95 cycles. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V, `rdy_rises` counts RDY's rises through that level after a fall below it less a fifth of VCTL, `vctl_drift_pct` is the change of mean VCTL between the last two 20-cycle windows, and `pump_stress_v` is the pump's highest terminal voltage (Stopped pump). The rail bench runs at a maximum step of 0.25 ns at 1.5 V peak and 0.2 ns at 5 V peak, and the hand-over bench at 0.5 ns, the coarsest steps whose figures agree with a 0.1 ns run (run table, Maximum step). The figures come from the sign-off run of this landing; the issue 16 landing's are in brackets.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
