@@ -62,6 +62,12 @@ def point(folder):
     return row
 
 
+def command_line(script, argv):
+    """The command that ran a script, as a reader would type it from the project's root."""
+    return shlex.join([os.path.relpath(sys.executable), os.path.relpath(script),
+                       *(argv if argv is not None else sys.argv[1:])])
+
+
 def run_name(root=ROOT):
     """The commit that the sweep ran on, and whether the design differed from it."""
     try:
@@ -99,8 +105,7 @@ def main(argv=None):
     parser.add_argument("--table", required=True, help="Markdown table to write")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS, help=f"ngspice runs at once (1 to {MOST_JOBS})")
     args = parser.parse_args(argv)
-    command = shlex.join([os.path.relpath(sys.executable), os.path.relpath(__file__),
-                          *(argv if argv is not None else sys.argv[1:])])
+    command = command_line(__file__, argv)
     try:
         if not 1 <= args.jobs <= MOST_JOBS:
             raise CharacteriseError(f"--jobs must be 1 to {MOST_JOBS}, not {args.jobs}")

@@ -4,14 +4,13 @@ import argparse
 import csv
 import json
 import math
-import os
 import shlex
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from characterise import CharacteriseError, run_name  # noqa: E402
+from characterise import CharacteriseError, command_line, run_name  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "build/study/frontend_study.toml"
@@ -85,8 +84,7 @@ def main(argv=None):
     parser.add_argument("--record", required=True, help="JSON file of the figures to write")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS, help=f"ngspice runs at once (1 to {MOST_JOBS})")
     args = parser.parse_args(argv)
-    command = shlex.join([os.path.relpath(sys.executable), os.path.relpath(__file__),
-                          *(argv if argv is not None else sys.argv[1:])])
+    command = command_line(__file__, argv)
     try:
         if not 1 <= args.jobs <= MOST_JOBS:
             raise CrossingError(f"--jobs must be 1 to {MOST_JOBS}, not {args.jobs}")

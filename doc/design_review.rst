@@ -6,7 +6,7 @@ the first, S1 to S5 of the second, T1 to T5 of the third and U1 to U5 of the
 fourth (Design review of the front-end plan). The first two reviews gave no
 severity, so those rows say "not rated". A finding is closed only when the
 test or run in its last column passes. The figures come from the sign-off run
-of the issue 17 landing in the run table (Sign-off runs and their cost, Whole
+of the issue 25 landing in the run table (Sign-off runs and their cost, Whole
 runs), unless a row names another run. ``signoff/pending`` lists every row
 that is not met yet.
 
@@ -32,8 +32,8 @@ that is not met yet.
      - not rated
      - C_top alone is 110 units of 30 um (200.5 pF nominal). C_bottom, the
        VMID switch and the filtered mode input are not built.
-     - Bridge and heavy benches on the extracted rectifier: PCE 73.64,
-       73.36 and 73.28 % at 1 kOhm. Row vdc_esr: 0.064 Ohm. heavy_mode waits
+     - Bridge and heavy benches on the extracted rectifier: PCE 73.29,
+       72.97 and 72.98 % at 1 kOhm. Row vdc_esr: 0.064 Ohm. heavy_mode waits
        for the mode logic.
    * - R3
      - At ss_cold the control circuits have no headroom on VDC.
@@ -42,8 +42,8 @@ that is not met yet.
        into VDC, but once the active diodes run VDC falls to about 1.05 V,
        and the pump over it holds too little (Control rail, What is not
        met).
-     - Rail bench, row rail_vctl: lowest VCTL 2.331 V at tt and 2.217 V at
-       ff_hot against 2.4 V (2.116 and 1.952 V before). Hand-over bench at
+     - Rail bench, row rail_vctl: lowest VCTL 2.332 V at tt and 2.215 V at
+       ff_hot against 2.4 V. Hand-over bench at
        ss_cold, row handover_hold: never enabled, because RDY waits for
        VDC; without that wait VDC fell to 0.83 V in three attempts. Both
        missed and listed.
@@ -78,7 +78,7 @@ that is not met yet.
      - not rated
      - The bridge bench's post scripts print model_error_pct in every run,
        and pytest holds unit cases only.
-     - Row pce_hand_model: 4.62, 4.91 and 4.83 points. The model rows wait
+     - Row pce_hand_model: 0.41, 0.56 and 0.94 points. The model rows wait
        for the model.
    * - R9
      - The front-end sign-off cannot fit its time budget.
@@ -107,13 +107,14 @@ that is not met yet.
      - The POR's band lies above the passive bridge's VDC at 1.5 V peak.
      - not rated
      - Nominal rising threshold 1.0 V, falling 0.9 V.
-     - Row passive_por_margin: 191, 274 and 113 mV, met. The doubler case at
+     - Row passive_por_margin: 189, 273 and 110 mV, met. The doubler case at
        the band's upper edge waits for the doubler.
    * - S5
      - No row reads VCTL or the bootstrapped gate.
      - not rated
      - Rows for both at 5.5 V or less.
-     - Row rail_clamp: highest VCTL at 5 V peak 4.51, 4.52 and 4.48 V, met. The other rows wait for their benches.
+     - Row rail_clamp: highest VCTL at 5 V peak 4.51, 4.52 and 4.48 V, met.
+       The other rows wait for their benches.
    * - T1
      - The VDC detector trips 0.36 to 0.58 V below the drivers-ready level,
        so the bridge stays passive from 3 to 3.5 V peak at ss_cold.
@@ -123,15 +124,15 @@ that is not met yet.
        Detector levels).
      - Row levels_order: 0.268, 0.254 and 0.279 V, met. Bench midrange: the
        active diodes take over at every point from 2.5 to 3.5 V peak, and
-       midrange_pce is met (67.49 % at 2.5 V peak and ss_cold).
+       midrange_pce is met (67.77 % at 2.5 V peak and ss_cold).
    * - T2
      - The comparator's output stops at the AC node, so the drivers fail
        when VCTL is far above VDC.
      - high
      - The input current mirrored onto a load from VCTL, the bias from VDC
        (Bridge power stage and storage capacitor, Active diodes).
-     - Row midrange_toff: 2.15 to 3.24 ns at 2.5 V peak, missed and listed;
-       -0.08 to 1.41 ns at 3 and 3.5 V peak. The study forced.sp holds 0.68
+     - Row midrange_toff: 2.10 to 3.18 ns at 2.5 V peak, missed and listed;
+       -0.07 to 1.36 ns at 3 and 3.5 V peak. The study forced.sp holds 0.68
        to 0.91 ns at 2.5 V peak for VCTL 2.4 to 5 V on the schematics.
    * - T3
      - RDY chatters at 1.5 V peak and tt.
@@ -140,7 +141,7 @@ that is not met yet.
        lets go.
      - Rows rail_rdy and midrange_rdy: one rise at every point where RDY
        rises; at 1.5 V peak and ss_cold none (listed). rail_settled met at
-       0.007 % or less.
+       0.08 % or less.
    * - T4
      - The stopped pump's devices see 5.9 V, and the regulation trip lies
        at 5.31 V at ss_cold.
@@ -180,8 +181,10 @@ that is not met yet.
      - Drivers that work for VCTL up to 5.0 V (the fold), and a ready level
        that tracks the thresholds.
      - Bench midrange at 3 V peak: VDC above the trip at every corner, PCE
-       74.1 to 75.6 %. At 2.5 V peak and ss_cold the pump runs and PCE is
-       61.80 %, missed and listed.
+       74.1 to 75.5 %. At 2.5 V peak and ss_cold the pump runs, and
+       midrange_pce is met at 67.77 %. At the crossing ss 85 C with low R
+       and C (make crossings, run table) it reads 62.45 % at 2.5 V peak,
+       listed as misses:crossing_midrange_pce.
    * - U4
      - The time budget leaves out the second and third reviews' benches.
      - high

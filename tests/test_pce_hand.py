@@ -341,7 +341,6 @@ def test_garbled_corner_from_signoff_fails(tmp_path, temp, res, words):
 # The wiring depends on the temperature and the resistor corner alone, so each
 # crossing of the corners takes the wiring of the locked corner that shares them.
 @pytest.mark.parametrize("name, temp, res, wire_n, wire_p", [
-    ("ss_cold", "-40", "high", 2.553, 3.018),
     ("ss_hot", "85", "low", 1.108, 1.785),
     ("ff_cold", "-40", "high", 2.553, 3.018),
     ("fs", "27", "typ", 1.692, 2.385),

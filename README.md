@@ -30,7 +30,7 @@ The second sign-off run is made even when the first one fails, and `make test` f
 
 `make characterise` runs the bridge bench with `signoff sim` at tt for loads of 0.3 to 1.3 kOhm and input peaks of 3 to 5 V and writes [doc/characterisation.md](doc/characterisation.md), which sets each simulated PCE beside the hand analysis's prediction. It took about 7 minutes on three cores beside other simulations in its last run and is not part of `make test`.
 
-`make crossings` runs the levels and bridge benches and the midrange bench at 2.5 V peak with `signoff sim` at four crossings of the corners (ss at 85 C with low R and C, ff at -40 C with high R and C, and fs and sf at 27 C) and records every figure that a row judges in `tests/cases/crossings.json`, naming the commit it ran on. `tests/test_crossings.py` holds each recorded figure against its row. The target is not part of `make test`, and it took about 5 minutes, four runs at a time beside other simulations on an 8-core machine, in its last run.
+`make crossings` runs the levels and bridge benches and the midrange bench at 2.5 V peak with `signoff sim` at four crossings of the corners (ss at 85 C with low R and C, ff at -40 C with high R and C, and fs and sf at 27 C) and records every figure that a row judges in `tests/cases/crossings.json`, naming the commit it ran on. `tests/test_crossings.py` holds each recorded figure against its row. The target is not part of `make test`, and it took 4 min 42 s in its last run, four runs at a time beside a CI run on two other cores of an 8-core machine.
 
 `make study-config` writes `build/study/frontend_study.toml`, a copy of `signoff/frontend.toml` with the study benches of `doc/studies/studies.toml` and the crossing corners of `doc/studies/crossings.toml` added, so that `signoff sim` can run them, as [doc/rules.md](doc/rules.md) shows. It is not part of `make test`.
 

@@ -4,36 +4,39 @@ The front-end sign-off must end within 40 minutes on a 2-core machine, faults in
 
 ## Measured rate
 
-Every transient bench holds the extracted `rectifier` and `control` cells (capacitance only). The times below are the wall time of each ngspice run, from the writing of its deck to the end of its log, in the sign-off run of the issue 17 landing (`signoff run signoff/frontend.toml -j 7` on an 8-core machine with nothing else running, 10 min 57 s in all). Each run had a core of its own.
+Every transient bench holds the extracted `rectifier` and `control` cells (capacitance only). The times below are the wall time of each ngspice run, from the writing of its deck to the end of its log, in the sign-off run of the issue 25 landing (`signoff run signoff/frontend.toml -j 7` on an 8-core machine with nothing else running, 11 min 30 s in all). The same decks ran about a quarter slower here than in the issue 17 landing's run on the same kind of machine (bridge 74 to 86 s a run against 59 to 64 s), so the rates below err high.
 
 | Bench | Maximum step | Simulated time | Wall time per run | Rate |
 |---|---|---|---|---|
-| bridge (4 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 59 to 64 s | 15 to 16 s per us |
-| heavy (4 V peak, 0.3 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 60 to 102 s | 15 to 25 s per us |
-| midrange (2.5, 3 and 3.5 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 53 to 69 s | 13 to 17 s per us |
-| passive | 0.5 ns | 60 cycles, 4.42 us | 47 to 50 s | 11 s per us |
-| handover (1.5 V peak, 10 kOhm, ss_cold) | 0.5 ns | 95 cycles, 7.01 us | 75 s | 11 s per us |
-| rail at 1.5 V peak | 0.1 ns | 95 cycles, 7.01 us | 328 to 363 s | 47 to 52 s per us |
-| rail at 5 V peak | 0.1 ns | 60 cycles, 4.42 us | 221 to 246 s | 50 to 56 s per us |
-| mode_hold (control cell alone) | 0.5 ns | 30 cycles, 2.21 us | 6 to 7 s | |
-| levels (slow ramps, 10 ns step) | 10 ns | 122 us | 9 to 10 s | |
-| esr (one AC point) | | | 1 to 2 s | |
+| bridge (4 V peak, 1 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 74 to 86 s | 18 to 21 s per us |
+| heavy (4 V peak, 0.3 kOhm) | 0.5 ns | 55 cycles, 4.06 us | 67 to 137 s | 16 to 34 s per us |
+| midrange (2.5, 3 and 3.5 V peak, 1 kOhm) | 0.25 ns | 55 cycles, 4.06 us | 105 to 130 s | 26 to 32 s per us |
+| passive | 0.5 ns | 60 cycles, 4.42 us | 65 to 68 s | 15 s per us |
+| handover (1.5 V peak, 10 kOhm, ss_cold) | 0.5 ns | 95 cycles, 7.01 us | 193 s | 28 s per us |
+| rail at 1.5 V peak | 0.25 ns | 75 cycles, 5.53 us | 151 to 188 s | 27 to 34 s per us |
+| rail at 5 V peak | 0.2 ns | 50 cycles, 3.69 us | 153 to 214 s | 41 to 58 s per us |
+| mode_hold (control cell alone) | 0.5 ns | 30 cycles, 2.21 us | 8 s | |
+| levels (slow ramps, 10 ns step) | 10 ns | 122 us | 10 to 11 s | |
+| esr (one AC point) | | | 2 to 63 s | |
 
-The control cell now holds 65 transistors and three MIM arrays, against 54 transistors in the issue 16 landing, and the rail bench's runs at 1.5 V peak grew from 243 to 266 s to 328 to 363 s. The bridge bench's post scripts, with the operating point and its DC sweep of the supply table, take 2 to 3 s.
+The rail bench's six runs took 1054 CPU seconds here, against 1364 in the issue 17 landing's run at 0.1 ns and the longer decks, and midrange's nine runs 1040 against 421, because midrange now runs at 0.25 ns. The bridge bench's post scripts, with the operating point and its DC sweep of the supply table, take 2 to 3 s.
 
 ## Maximum step
 
-A transient bench runs at a maximum step of 0.5 ns once its figures agree with a 0.1 ns run at every corner: PCE and VCE within 0.2 points, voltages within 5 mV, times within 0.2 ns. Each deck takes the step from its parameter `tmax`. Both runs were made with `signoff sim signoff/frontend.toml bridge heavy passive rail handover -j 6 --at tmax=0.1n` and `--at tmax=0.5n` on the decks of this landing, and `benches/compare_step.py` compared every figure whose name ends in `_pct`, `_v`, `_mv`, `_ns` or `_us`. 126 of 136 figures agree.
+A transient bench runs at the coarsest maximum step at which its figures agree with a 0.1 ns run at every corner: PCE and VCE within 0.2 points, voltages within 5 mV, times within 0.2 ns, and counts such as RDY's rises equal. Each deck sets its step as its parameter `tmax`, so a run with `signoff sim ... --at tmax=0.1n` gives the fine figures. `benches/compare_step.py` compares two such output folders. It compares every figure that either run prints, fails on a figure that is missing, failed or printed twice at either step, and lists the figures that the rule does not cover (currents, resistances and figures without a unit) with both values.
 
-| Bench | Largest difference at 0.5 ns | Step chosen |
-|---|---|---|
-| bridge | PCE 0.16 points lower (ff_hot), VCE 0.013 points, model_error_pct 0.16 points, lowest VDC 0.8 mV, turn-off 0.08 ns | 0.5 ns |
-| heavy | PCE 0.054 points, VCE 0.015 points, lowest VDC 1.9 mV, turn-off 0.045 ns | 0.5 ns |
-| passive | margin 0.19 mV, lowest VDC 0.19 mV | 0.5 ns |
-| handover | lowest VCTL 0.0015 mV | 0.5 ns |
-| rail | lowest VCTL 16 to 19 mV at 5 V peak and 13 mV at tt and 1.5 V peak, mean VCTL 32 mV at tt and 1.5 V peak, enable 1.2 ns at tt and ff_hot | 0.1 ns |
+| Bench | Runs compared | Largest difference at the step chosen | Step chosen |
+|---|---|---|---|
+| bridge | 0.1 and 0.5 ns, issue 15 landing | PCE 0.16 points lower (ff_hot), VCE 0.013 points, model_error_pct 0.16 points, lowest VDC 0.8 mV, turn-off 0.08 ns | 0.5 ns |
+| heavy | same | PCE 0.054 points, VCE 0.015 points, lowest VDC 1.9 mV, turn-off 0.045 ns | 0.5 ns |
+| passive | same | margin 0.19 mV, lowest VDC 0.19 mV | 0.5 ns |
+| handover | same | lowest VCTL 0.0015 mV | 0.5 ns |
+| rail at 1.5 V peak | 0.1 ns for 95 cycles against 0.25 ns for 75 cycles, issue 25 landing | lowest VCTL 1.8 mV, mean VCTL 1.7 mV, lowest VDC after the enable 1.5 mV, pump stress 2.1 mV, enable 0.13 ns, drift 0.08 points | 0.25 ns |
+| rail at 5 V peak | 0.1 ns for 60 cycles against 0.2 ns for 50 cycles, issue 25 landing | lowest VCTL 3.5 mV (ss_cold), lowest VDC after the enable 1.7 mV, highest VCTL 0.2 mV, pump stress 0.8 mV, enable 0.003 ns | 0.2 ns |
+| midrange | 0.1, 0.25 and 0.5 ns, issue 25 landing | PCE 0.14 points (ss_cold, 2.5 V peak), VCE 0.05 points, lowest VDC 1.4 mV, turn-off 0.04 ns | 0.25 ns |
+| mode_hold | 0.1 and 0.5 ns, issue 25 landing | RMS current through AC2 0.035 uA (0.5 %, tt), VCTL's current 0.24 uA (ff_hot); the rule covers no current, and the row's limit is 20 uA against 6.1 to 7.0 uA | 0.5 ns |
 
-The rail's lowest VCTL at 5 V peak is the dip of each pump stroke, which the coarse step does not resolve, and at tt and 1.5 V peak RDY chatters, so the figures follow the step. The rail bench keeps 0.1 ns with the figures of its 0.1 ns run. The bridge's model_error_pct rises from 4.79 to 4.91 points at ss_cold at 0.5 ns, because the simulated PCE falls.
+The rail bench was also run at 0.2 and 0.25 ns for its full 95 and 60 cycles (`--at tmax=0.2n` and `0.25n`). At 0.25 ns the lowest VCTL and the lowest VDC after the enable at 5 V peak and ss_cold each differ by 5.4 mV, and at 0.2 ns the enable at 1.5 V peak and tt differs by 0.23 ns, so each peak takes the step at which all its figures agree. All 54 figures of the bench as it now stands agree with the 0.1 ns run. At 0.5 ns midrange's PCE differs by up to 0.42 points (ss_cold, 2.5 V peak) and its later turn-off by 0.26 ns (tt, 3.5 V peak), so it runs at 0.25 ns. mode_hold prints only currents, which the rule does not cover, and keeps 0.5 ns with the differences above. These runs were made on an 8-core machine beside other simulations, and their folders are not kept.
 
 ## Bench lengths
 
@@ -43,11 +46,30 @@ Each bench runs only the cycles that its figures need. Every figure window is th
 |---|---|---|---|
 | bridge, heavy | 55 (was 60) | about 35 cycles, 15 cycles after the enable at 1 us | 0.003 to 0.007 % and 0.0004 to 0.03 % (bridge_settled, at most 0.5 %) |
 | passive | 60 | 50 cycles at tt and ff_hot; at ss_cold VDC still rises | 0.01, 0.58 and 0.0003 % at tt, ss_cold and ff_hot (no row) |
-| rail at 1.5 V peak | 95 (was 108) | 85 cycles at ss_cold, 55 at ff_hot; RDY chatters at tt | 0.40, 0.0001 and 0.00001 % (rail_settled, at most 0.5 %) |
-| rail at 5 V peak | 60 (was 108) | 45 cycles | 0.001 to 0.002 % (rail_settled) |
+| rail at 1.5 V peak | 75 (was 95) | 70 cycles at ss_cold, 60 at tt and ff_hot | 0.013, 0.076 and 0.0002 % at tt, ss_cold and ff_hot (rail_settled, at most 0.5 %) |
+| rail at 5 V peak | 50 (was 60) | 45 cycles | 0.0003 to 0.0006 % (rail_settled) |
 | handover | 95 (was 108) | 85 cycles | 0.001 % (handover_settled) |
 
-The passive bench's valley at ss_cold is still rising, so its margin there errs low. That corner has the largest margin (272 mV), and ff_hot, which sets the row, is settled.
+The rail's settled times come from the 0.1 ns runs of the 95- and 60-cycle decks of the issue 25 landing (Maximum step), read in the same way, and its drift at the end from the sign-off run of that landing. At 75 and 50 cycles the lowest and mean VCTL lie within 0.2 mV of their values at 95 and 60 cycles. The passive bench's valley at ss_cold is still rising, so its margin there errs low. That corner has the largest margin (272 mV), and ff_hot, which sets the row, is settled.
+
+## Crossings of the corners
+
+The locked corners pair a slow process with the cold end and a fast process with the hot end. `make crossings` runs the shortest benches once, outside CI, at the four crossings of them: ss at 85 C with low R and C (ss_hot), ff at -40 C with high R and C (ff_cold), and fs and sf at 27 C. The corners are those of `doc/studies/crossings.toml`, which `make study-config` adds to the study copy of `signoff/frontend.toml`. The bridge bench's hand analysis takes the temperature and resistor corner that signoff sets for the run, so it works at a corner that the locked file does not name. The target records every figure below in `tests/cases/crossings.json`, and `tests/test_crossings.py` holds each against its row. Its run on commit 134ae20fe1 took 4 min 42 s, four runs at a time beside a CI run on two other cores.
+
+| Row | ss_hot | ff_cold | fs | sf | Limit |
+|---|---|---|---|---|---|
+| pce_bridge (4 V peak, 1 kOhm) | 73.50 % | 71.72 % | 73.20 % | 73.42 % | at least 65 % |
+| vce_bridge | 82.65 % | 86.07 % | 84.44 % | 84.51 % | at least 80 % |
+| bridge_settled | 0.306 % | 0.014 % | 0.059 % | 0.051 % | at most 0.5 % |
+| pce_hand_model | 1.51 | 0.79 | 0.29 | 0.51 | at most 5 points |
+| pce_load_energy | 0.018 | 0.007 | 0.016 | 0.021 | at most 1 point |
+| levels_order | 0.260 V | 0.283 V | 0.234 V | 0.290 V | at least 0.1 V |
+| reg_trip | 3.785 V | 4.332 V | 3.927 V | 4.122 V | at most 5.0 V |
+| midrange_pce (2.5 V peak) | 62.45 %, missed | 67.15 % | 71.58 % | 69.27 % | at least 65 % |
+| midrange_toff (2.5 V peak) | 4.95 ns, missed | 1.40 ns | 2.76 ns, missed | 3.79 ns, missed | at most 2 ns |
+| midrange_rdy (2.5 V peak) | 1 | 1 | 1 | 1 | exactly 1 |
+
+The bridge and the detectors' levels hold at every crossing. Midrange at 2.5 V peak misses at three of them. The comparators take their bias from VDC, which is small near VDC 2 V, and at ss_hot VDC (1.76 V) also lies below the VDC trip (1.95 V), so the pump runs. These cases are listed as `misses:crossing_midrange_pce` and `misses:crossing_midrange_toff` until the comparators move onto the reference's bias.
 
 ## Wire resistance in the benches
 
