@@ -83,7 +83,7 @@ The comparators take their bias from VDC (Bridge power stage and storage capacit
 
 RDY is latched. The set input is the ready detector's output, and the latch (gp1 to gp3, gn1 to gn3) holds RDY high until EN falls. At power-up every node of the logic starts at VSS, and below a PMOS threshold on VCTL no gate is defined. PMOS capacitors from VCTL (rc, dc, gc and vt) pull the inverted nodes up with VCTL, a PMOS capacitor from VDC (vc) pulls the VDC detector's node up with VDC, and the keepers rk, ok and gk hold OFF, RDY and the latch's set input low while VCTL is too low for any PMOS to turn on.
 
-The `levels` bench (`benches/levels.sp`) ramps the extracted control cell slowly with the coil idle, each ramp from a zero state. VCTL rises to 6 V with VDC at 1.6 V for the ready level and the regulation trip. Then VDC rises to 4 V and falls to 1 V with VCTL 0.3 V above it, and rises again under a VCTL of 5 V, for the VDC trip. Each level is read where its detector's output crosses half of its supply. `trip_margin_v` is the lower of the two rising VDC trips less the ready level (row levels_order, at least 0.1 V). `tests/test_levels.py` runs the deck on a stand-in cell with known levels, with the trip either side of the row's 0.1 V and the lower trip in either sweep. These figures come from `signoff sim signoff/frontend.toml levels` on the extracted cell, in the sign-off run of this landing (`signoff run signoff/frontend.toml`). The bench also prints the regulation trip for row reg_trip (at most 5.0 V).
+The `levels` bench (`benches/levels.sp`) ramps the extracted control cell slowly with the coil idle, each ramp from a zero state. VCTL rises to 6 V with VDC at 1.6 V for the ready level and the regulation trip. Then VDC rises to 4 V and falls to 1 V with VCTL 0.3 V above it, and rises again under a VCTL of 5 V, for the VDC trip. Each level is read where its detector's output crosses half of its supply. A ready detector that falls more than once in its ramp is read at its last fall, above which it stays ready, so that an early glitch cannot flatter the margin. `trip_margin_v` is the lower of the two rising VDC trips less the ready level (row levels_order, at least 0.1 V). `tests/test_levels.py` runs the deck on a stand-in cell with known levels, with the trip either side of the row's 0.1 V, the lower trip in either sweep, a ready detector that falls twice and broken detectors that must fail. These figures come from the extracted cell in the sign-off run of the issue 25 landing (`signoff run signoff/frontend.toml`), and they are the same as in the issue 17 landing's run. The bench also prints the regulation trip for row reg_trip (at most 5.0 V).
 
 | Level | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -102,17 +102,17 @@ Below the VDC trip VCTL lies above VDC, by up to the input peak, so the active d
 
 ## Results
 
-The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V peak for 75 cycles (5.5 us) and at 5 V peak for 50 cycles (3.7 us). EN is high from the start, so RDY follows the detectors. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only, for 95 cycles. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V, `rdy_rises` counts RDY's rises through that level after a fall below it less a fifth of VCTL, `vctl_drift_pct` is the change of mean VCTL between the last two 20-cycle windows, and `pump_stress_v` is the pump's highest terminal voltage (Stopped pump). The rail bench runs at a maximum step of 0.25 ns at 1.5 V peak and 0.2 ns at 5 V peak, and the hand-over bench at 0.5 ns, the coarsest steps whose figures agree with a 0.1 ns run (run table, Maximum step). The figures come from the sign-off run of this landing; the issue 16 landing's are in brackets.
+The rail bench (`benches/rail.sp`) runs the extracted rectifier and control rail from a zero state with no load, at 1.5 V peak for 75 cycles (5.5 us) and at 5 V peak for 50 cycles (3.7 us). EN is high from the start, so RDY follows the detectors. The hand-over bench (`benches/handover.sp`) is the same circuit at 1.5 V peak into 10 kOhm on VDC, at ss_cold only, for 95 cycles. `benches/rail_figures.py` reads the raw waveforms. The enable is the first time at which RDY rises through half of VCTL and 1 V, `rdy_rises` counts RDY's rises through that level after a fall below it less a fifth of VCTL, `vctl_drift_pct` is the change of mean VCTL between the last two 20-cycle windows, and `pump_stress_v` is the pump's highest terminal voltage (Stopped pump). The rail bench runs at a maximum step of 0.25 ns at 1.5 V peak and 0.2 ns at 5 V peak, and the hand-over bench at 0.5 ns, the coarsest steps whose figures agree with a 0.1 ns run (run table, Maximum step). The figures come from the sign-off run of the issue 25 landing (run table); the issue 16 landing's are in brackets.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
-| Mean VCTL at 1.5 V peak, last 20 cycles | 2.373 V (2.156) | 2.756 V (2.584) | 2.259 V (2.002) | |
-| Lowest VCTL at 1.5 V peak, last 20 cycles | 2.331 V (2.116) | 2.739 V (2.559) | 2.217 V (1.952) | rail_vctl, at least 2.4 V, missed |
-| Change of mean VCTL at 1.5 V peak | 0.0009 % | 0.0002 % | 0.0005 % | rail_settled, at most 0.5 % |
+| Mean VCTL at 1.5 V peak, last 20 cycles | 2.373 V (2.156) | 2.756 V (2.584) | 2.258 V (2.002) | |
+| Lowest VCTL at 1.5 V peak, last 20 cycles | 2.332 V (2.116) | 2.739 V (2.559) | 2.215 V (1.952) | rail_vctl, at least 2.4 V, missed |
+| Change of mean VCTL at 1.5 V peak | 0.013 % | 0.076 % | 0.0002 % | rail_settled, at most 0.5 % |
 | Enable at 1.5 V peak | 0.87 us | never | 0.61 us | rail_enable, at most 20 us, missed |
 | RDY's rises at 1.5 V peak | 1 | 0 | 1 | rail_rdy, exactly 1, missed at ss_cold |
 | VDC over the cycle before the enable | 1.297 V | | 1.241 V | |
-| Lowest VDC from one cycle after the enable | 1.057 V | | 1.021 V | |
+| Lowest VDC from one cycle after the enable | 1.057 V | | 1.019 V | |
 | Highest VCTL at 5 V peak | 4.508 V | 4.517 V | 4.479 V | rail_clamp, at most 5 V |
 | Pump's highest terminal voltage at 5 V peak | 5.024 V | 5.120 V | 4.919 V | pump_stress, at most 5.5 V |
 | RDY's rises at 5 V peak | 1 | 1 | 1 | rail_rdy |
@@ -125,7 +125,7 @@ The control rail's figures for the brown-out rule (Rules for the blocks not yet 
 
 ## What is not met
 
-At 1.5 V peak the pump does not hold VCTL at 2.4 V with the active diodes running: 2.331 V at tt and 2.217 V at ff_hot after extraction, against 2.489 and 2.450 V on the schematics. The pump is not what is short. Once the diodes run, VDC falls from about 1.30 V to 1.06 V at tt and 1.02 V at ff_hot, because the comparators, biased from VDC, are slow there, and the pump's ceiling, VDC plus the swing of an AC node, falls with VDC. At ss_cold the comparators cannot run at the passive VDC (about 1.3 V against a PMOS threshold of 1.20 V), so RDY waits for VDC and the bridge stays passive. Then rail_enable, rail_rdy and the hand-over case are not reached, and VDC holds at the passive bridge's level. rail_vctl, rail_enable, rail_rdy and handover_hold are listed with the figures above.
+At 1.5 V peak the pump does not hold VCTL at 2.4 V with the active diodes running: 2.332 V at tt and 2.215 V at ff_hot after extraction (sign-off run of the issue 25 landing), against 2.489 and 2.450 V on the schematics. The pump is not what is short. Once the diodes run, VDC falls from about 1.30 V to 1.06 V at tt and 1.02 V at ff_hot, because the comparators, biased from VDC, are slow there, and the pump's ceiling, VDC plus the swing of an AC node, falls with VDC. At ss_cold the comparators cannot run at the passive VDC (about 1.3 V against a PMOS threshold of 1.20 V), so RDY waits for VDC and the bridge stays passive. Then rail_enable, rail_rdy and the hand-over case are not reached, and VDC holds at the passive bridge's level. rail_vctl, rail_enable, rail_rdy and handover_hold are listed with the figures above.
 
 Attempts in this landing, each run with `signoff sim --schematic` at the three corners on netlists edited outside the repository (not kept):
 

@@ -105,6 +105,11 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 25 landing (commit 134ae20) | 2 cores (taskset), beside `make crossings` on four others for its first 5 minutes | 30 min 16 s | frontend spec 1280 s (rail 108 to 143 s a run, midrange 86 to 111 s), frontend faults 269 s, frontend drc 212 s, pytest 166 s |
+| `signoff run signoff/frontend.toml -j 7`, issue 25 landing (rail at 0.25 and 0.2 ns and shorter, midrange at 0.25 ns) | 8 cores | 11 min 30 s | spec 522 s (rail 151 to 214 s a run, midrange 105 to 130 s), drc 256 s, faults 167 s |
+| `signoff run signoff/primitives.toml -j 7`, issue 25 landing | 8 cores | 1 min 13 s | drc, lvs, pex and spec |
+| `make crossings`, issue 25 landing (commit 134ae20) | 8 cores, four runs at a time beside the CI run above | 4 min 42 s | 12 bench runs and 4 levels runs |
+| `make characterise`, issue 25 landing (commit 9f761a0) | 8 cores, three runs at a time beside the step comparisons | about 7 min | 12 runs |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 17 landing (commit 97d9230) | 2 cores (taskset), beside schematic studies on three others | 36 min 1 s | frontend spec 1730 s, frontend faults 235 s, frontend drc 225 s, pytest 114 s |
 | `signoff run signoff/frontend.toml -j 7`, issue 17 landing (pump ties, MODE, mv on VS, mode_hold bench) | 8 cores | 10 min 57 s | spec 490 s (rail 221 to 363 s a run), drc 203 s, faults 165 s |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 16 landing (commit 0e287f1) | 2 cores (taskset), beside `make injection-study` on three others | 28 min 2 s | frontend spec 1284 s, frontend drc 216 s, frontend faults 208 s, pytest 103 s |
@@ -137,55 +142,57 @@ Most of the DRC time is the MIM array, which is checked twice (inside `power_pat
 
 ## Projection of the plan on 2 cores
 
-The table lists every bench of the plan and of the reviews with its runs, as cut now, at the rates measured on the active rectifier and control rail above. A 0.5 ns bench costs 3 s of loading and 8 s per simulated us. The finished front end (doubler switches, reference, mode comparator and divider, POR and load switch beside the rectifier) has more devices and more edges, so a second column takes 12 s per us. The rail bench is counted at its measured 0.1 ns cost, the DC and AC benches at 5 s a run, and a POR run at 4 s. DRC, LVS and PEX are counted at twice the sign-off run's 226 s on 8 cores, with half as much again for the top cell.
+The table lists every bench of the plan and of the reviews with its runs, as cut now, at the rates of the clean-clone CI run of the issue 25 landing on 2 cores (Whole runs). A bench that exists is counted at its measured CPU time in that run. A transient bench that is not built yet costs 3 s of loading and 13 s per simulated us, the middle of the bridge, heavy and passive benches there (11 to 17 s per us at 0.5 ns, two runs at once on two cores). The finished front end (doubler switches, reference, mode comparator and divider, POR and load switch beside the rectifier) has more devices and more edges, so the second column takes every transient at 1.5 times the first, 20 s per us for a bench not built yet. The DC benches cost 4 s a run. DRC, LVS and PEX are counted at twice the 226 s of the issue 17 landing's 8-core sign-off run, with half as much again for the top cell.
 
 These cuts are chosen:
 
 - The 5 V start-up of startup_high is the rail bench's 5 V run, so its rows move to that bench once the rail bench holds the top cell.
 - The loaded start-up of startup_load is the lead-in of the brownout bench, and the five field gaps run one after another in one run a corner, each followed by its restart. The brownout rows then read one figure for each gap.
 - The mode benches end two strobes after the first mode decision (the strobe is the input frequency divided by 32, 2.36 us), and their windows are the last 40 cycles.
-- The quiescent bench is an operating point, and the levels bench a set of DC sweeps.
-- The POR bench holds the POR and reference cells with VDC forced and the coil idle, at a coarse step.
-- The bridge bench's operating point runs after the transient (this landing), and every bench whose figures agree runs at 0.5 ns.
+- The quiescent bench is an operating point, and the levels bench a set of slow ramps.
+- The POR and reference benches hold their cells with the coil idle and their supplies forced, in DC steps or at a coarse step.
+- The bridge bench's operating point runs after the transient, and every bench runs at the coarsest step at which its figures agree with a 0.1 ns run (Maximum step).
 
 No corner, sample or fault is dropped.
 
-| Bench or fault | Runs | Simulated time per run | CPU minutes at 8 s per us | CPU minutes at 12 s per us |
+| Bench or fault | Runs | Simulated time per run | CPU minutes at the measured rate | CPU minutes with the finished front end |
 |---|---|---|---|---|
-| bridge | 3 corners | 4.06 us | 1.8 | 2.6 |
-| heavy | 3 corners | 4.06 us | 1.8 | 2.6 |
-| passive | 3 corners | 4.42 us | 1.9 | 2.8 |
-| esr | 3 corners | - | 0.2 | 0.2 |
-| rail at 1.5 V peak, 0.1 ns, on the rectifier and rail as now | 3 corners | 7.01 us | 8.8 | 8.8 |
-| rail at 5 V peak, 0.1 ns, which also gives startup_high's rows | 3 corners | 4.42 us | 6.5 | 6.5 |
-| handover | ss_cold | 7.01 us | 1.0 | 1.5 |
-| doubler (release, first decision, two strobes, two windows) | 3 corners | 11 us | 4.5 | 6.8 |
-| doubler_por_high | 3 corners | 11 us | 4.5 | 6.8 |
+| bridge, 0.5 ns (measured) | 3 corners | 4.06 us | 3.8 | 5.8 |
+| heavy, 0.5 ns (measured) | 3 corners | 4.06 us | 3.1 | 4.7 |
+| passive, 0.5 ns (measured) | 3 corners | 4.42 us | 2.5 | 3.8 |
+| esr (measured) | 3 corners | - | 0.1 | 0.1 |
+| rail at 1.5 V peak, 0.25 ns (measured) | 3 corners | 5.53 us | 6.1 | 9.1 |
+| rail at 5 V peak, 0.2 ns (measured), which also gives startup_high's rows | 3 corners | 3.69 us | 6.0 | 9.0 |
+| handover, 0.5 ns (measured) | ss_cold | 7.01 us | 1.3 | 2.0 |
+| midrange at 2.5, 3 and 3.5 V peak, 0.25 ns (measured) | 3 corners x 3 | 4.06 us | 14.9 | 22.4 |
+| mode_hold (measured) | 3 corners | 2.21 us | 0.3 | 0.3 |
+| levels (measured) | 3 corners | 122 us of slow ramps | 0.4 | 0.4 |
+| reference, DC steps | 3 corners and 40 samples | - | 2.9 | 2.9 |
+| reference_start, slow ramps | 3 corners | - | 0.5 | 0.5 |
+| drivers_power | 3 corners | 4.06 us | 2.8 | 4.2 |
+| doubler (release, first decision, two strobes, two windows) | 3 corners | 11 us | 7.3 | 11.2 |
+| doubler_por_high | 3 corners | 11 us | 7.3 | 11.2 |
 | quiescent, as an operating point | 3 corners | - | 0.2 | 0.2 |
-| startup (release, first decision, load on) | 3 corners | 5 us | 2.1 | 3.1 |
-| step, on either half cycle | 3 corners x 2 | 7 us | 5.9 | 8.7 |
-| step_high, on either half cycle | 3 corners x 2 | 10.2 us | 8.5 | 12.5 |
-| brownout, the five gaps in one run a corner, whose lead-in gives startup_load's rows | 3 corners | 32.8 us | 13.3 | 19.8 |
+| startup (release, first decision, load on) | 3 corners | 5 us | 3.4 | 5.2 |
+| step, on either half cycle | 3 corners x 2 | 7 us | 9.4 | 14.3 |
+| step_high, on either half cycle | 3 corners x 2 | 10.2 us | 13.6 | 20.7 |
+| brownout, the five gaps in one run a corner, whose lead-in gives startup_load's rows | 3 corners | 32.8 us | 21.5 | 33.0 |
 | por, on the POR and reference cells with VDC forced | 3 corners and 40 samples | - | 2.9 | 2.9 |
-| model, five peaks | tt | 25 us | 3.4 | 5.0 |
-| levels, DC sweeps | 3 corners | - | 0.2 | 0.2 |
-| midrange, four points | 3 corners x 4 | 4.06 us | 7.1 | 10.3 |
-| fault bridge_tenth_width (build, then pce_bridge) | 3 corners | 4.06 us | 2.8 | 3.6 |
-| fault cross_gates_pce (build, then pce_bridge) | 3 corners | 4.06 us | 2.8 | 3.6 |
-| faults cross_gates_lvs and por_hysteresis_lvs | LVS twice | - | 2.0 | 2.0 |
+| model, five peaks | tt | 25 us | 5.5 | 8.4 |
+| faults bridge_tenth_width, cross_gates_pce and cross_gates_lvs (measured: 269 s on 2 cores) | 2 builds, 6 runs, 1 LVS | 4.06 us | 9.0 | 11.7 |
+| fault por_hysteresis_lvs | LVS | - | 1.0 | 1.0 |
 | fault por_hysteresis_threshold | 3 corners and 40 samples | - | 3.9 | 3.9 |
-| fault model_mode_swap | tt | 25 us | 3.5 | 5.2 |
-| drc, lvs and pex of every cell |  | - | 11.3 | 11.3 |
-| Total | | | 101 | 131 |
+| fault model_mode_swap (build, then the model bench) | tt | 25 us | 6.5 | 9.4 |
+| drc, lvs and pex of every cell | | - | 11.3 | 11.3 |
+| Total | | | 148 | 209 |
 
+The plan then projects to about 148 CPU minutes, or 74 minutes on 2 cores, at the measured rate, and to about 209 CPU minutes, or 105 minutes, with the margin for the finished front end. Both are far over the 40 minutes of the frontend sign-off. The projection of the issue 17 landing (51 and 66 minutes) took 8 s per us from an 8-core run, where each run had a core of its own. On the 2-core CI run two simulations share the cores, and the same 0.5 ns benches cost 11 to 17 s per us.
 
-The plan then projects to about 101 CPU minutes, or 51 minutes on 2 cores, at the measured rate, and to about 131 CPU minutes, or 66 minutes, with the margin for the finished front end. Both are over the 40 minutes of the frontend sign-off. With set-up and build (about 5 minutes), pytest (74 s in the CI run of this landing) and the primitives' run (107 s), the whole `.ci/run` projects to about 60 minutes at the measured rate and 75 minutes with the margin, against 60.
+The rail bench, which was a sixth of the total at 0.1 ns, now costs 12 CPU minutes against 28 in the CI run of the issue 17 landing (1663 s). midrange doubled, because its figures do not agree at 0.5 ns. The benches that are over are brownout (22 to 33 CPU minutes), midrange (15 to 22), step_high (14 to 21), step (9 to 14) and the two doubler benches (15 to 22 together). These remain to be done:
 
-The benches that are over are brownout (13 to 20 CPU minutes), the rail at 0.1 ns (15 CPU minutes, a sixth of the total), step_high (9 to 13), midrange (7 to 10) and the two doubler benches (9 to 14 together). These remain to be done:
+- Shorten the doubler, step and brownout benches to their figures once the mode logic exists, and hold each with a drift figure. The brownout bench's five gaps are its largest part, and its lead-in and each restart can be cut to the cycles that their rows read.
+- Measure the rate on the first extracted doubler, which replaces the factor of 1.5 of the second column.
+- Run midrange at 0.5 ns again once the comparators on the reference's bias turn off within 2 ns at 2.5 V peak, where the coarse step moves the turn-off most, and check it against 0.1 ns.
+- The two faults that rebuild the layout and rerun pce_bridge each spend about a minute on their build, which is the part that a lighter build target could save.
 
-- Run the rail bench at 0.5 ns once the pump of the issue "Control rail at 1.5 V peak" no longer dips between strokes, which would save about 11 CPU minutes, and check its figures against 0.1 ns again.
-- Measure the rate on the first extracted doubler, which replaces the 12 s per us of the second column.
-- Shorten the doubler, step and brownout benches to their figures once the mode logic exists, and hold each with a drift figure.
-- The two faults that rebuild the layout and rerun pce_bridge (about 6 CPU minutes) each spend about a minute on their build, which is the part that a lighter build target could save.
-
-The present frontend sign-off, with the benches that exist, ran within the 28 min 2 s of the CI run of the issue 16 landing on 2 cores (Whole runs), 1284 s of it the benches. In the 8-core sign-off run the rail bench at 0.1 ns took 1364 CPU seconds, more than half of all bench time, and midrange took 421. The whole `.ci/run` is within its 60 minutes, but the frontend sign-off alone is over half of its own 40-minute budget already.
+The present frontend sign-off, with the benches that exist, took 1280 s of spec, 269 s of faults and 212 s of DRC in the CI run of the issue 25 landing on 2 cores, and the whole `.ci/run` 30 min 16 s, within its 60 minutes. pytest took 166 s there, over the 2 minutes that the plan gives it. In a run of the whole folder on 8 cores, `tests/test_pce_hand.py` took 81 s of 140, because each case that runs the post script spends about 2 s in the hand model's search for its operating point and one case 19 s, and `tests/test_esr.py` and `tests/test_wiring.py` took 25 s together for their extraction and simulation. A faster model search is the lever.
