@@ -31,6 +31,9 @@ def limits():
     return rows
 
 
+BOUNDS = limits()
+
+
 def cases():
     for row, values in RECORD["rows"].items():
         for place, value in values.items():
@@ -41,7 +44,7 @@ def cases():
 
 @pytest.mark.parametrize("row, place, value", list(cases()))
 def test_crossing_holds_its_row(row, place, value):
-    low, high = limits()[row]
+    low, high = BOUNDS[row]
     print(f"{row} at {place}: {value:g} (at least {low}, at most {high})")
     assert low is None or value >= low
     assert high is None or value <= high
@@ -53,8 +56,8 @@ def test_record_holds_every_row_at_every_crossing():
             places = sorted(RECORD["rows"][row])
             print(f"{name}: {row} at {', '.join(places)}")
             assert places == sorted(crossings.where(corner, options) for corner in crossings.CORNERS)
-    assert all((row, corner) in {(row, place.split()[0]) for row, values in RECORD["rows"].items() for place in values}
-               for row, corner in MISSES), "a listed crossing has no figure in the record"
+    recorded = {(row, place.split()[0]) for row, values in RECORD["rows"].items() for place in values}
+    assert set(MISSES) <= recorded, f"listed crossings with no figure in the record: {set(MISSES) - recorded}"
 
 
 # Values of a signoff run
