@@ -3,6 +3,7 @@
 from . import rules
 from .cells import Bridge, PowerPath, Rectifier, Storage
 from .control import Control
+from .reference import Reference
 from .primitives import MimArray, PowerSwitch
 
 
@@ -23,7 +24,8 @@ def front_end():
     power_path = PowerPath(bridge, storage)
     rectifier = Rectifier(power_path)
     control = Control()
-    return [bridge, storage, power_path, control.row, control, rectifier.drivers, rectifier]
+    reference = Reference()
+    return [bridge, storage, power_path, control.row, control, rectifier.drivers, rectifier, reference]
 
 
 def primitives():

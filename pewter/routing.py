@@ -5,7 +5,7 @@ from .cell import Cell
 from .geometry import Box, Drawing, snap_down, snap_up, span
 from .primitives import PowerSwitch
 
-TERMINALS = ("D", "G", "S", "B")
+TERMINALS = PowerSwitch.terminals
 NEXT = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4")}
 VIA_AREA = {"via1": rules.VIA1_AREA, "via2": rules.VIA2_AREA, "via3": rules.VIA3_AREA}
 
@@ -31,19 +31,19 @@ class RoutedRow(Cell):
     """Devices side by side on one baseline, wired through metal3 tracks below them.
 
     Every terminal drops on metal4 from a via stack at its lower edge to its
-    net's track. The source or drain bar nearest the channel drops at the
-    device's left end, the other bar beside it, the gate from the right end of
-    its lower bar, and the body from the lower left corner of its ring. Nets
-    in power take full-width tracks at the bottom of the channel, in order,
-    and a net in reach has its track stretched over the x positions given.
+    net's track. A device names its own terminals and gives the box and x of
+    each drop (PowerSwitch, ResistorString). Nets in power take full-width
+    tracks at the bottom of the channel, in order, and a net in reach has its
+    track stretched over the x positions given.
     """
 
     def __init__(self, name, ports, devices, power=(), reach=None):
         for instance, device, nets in devices:
-            if not isinstance(device, PowerSwitch):
-                raise ValueError(f"device {instance} must be a PowerSwitch")
-            if sorted(nets) != sorted(TERMINALS):
-                raise ValueError(f"device {instance} needs nets for {', '.join(TERMINALS)}")
+            if not isinstance(device, Cell) or not hasattr(device, "terminals") or not hasattr(device, "drops"):
+                raise ValueError(f"device {instance} must be a PowerSwitch, a ResistorString "
+                                 f"or another primitive that gives its terminals and drops")
+            if sorted(nets) != sorted(device.terminals):
+                raise ValueError(f"device {instance} needs nets for {', '.join(device.terminals)}")
         names = [instance for instance, _, _ in devices]
         if len(set(names)) != len(names):
             raise ValueError("two devices share an instance name")
@@ -71,24 +71,6 @@ class RoutedRow(Cell):
                 seen.append(device)
         return seen
 
-    def _drops(self, placed, device, nets):
-        """The net, the terminal box under the drop and its layer, for each of a device's drops."""
-        lower, upper = ("S", "D") if device.source_first else ("D", "S")
-        gate = placed.port("G")[0]
-        ring = placed.port("B")[0]
-        x0 = placed.dx
-        step = rules.DROP + rules.DROP_SPACE
-        boxes = {
-            lower: (x0, placed.port(lower)[0], "m2"),
-            upper: (x0 + step, placed.port(upper)[0], "m2"),
-            "G": (gate.x1 - rules.DROP, gate, "m1"),
-            "B": (ring.x0, ring, "m1"),
-        }
-        if x0 + step + rules.DROP + rules.DROP_SPACE > gate.x1 - rules.DROP:
-            raise ValueError(f"{device.name} is too short for three drops side by side")
-        return [(nets[terminal], Box(x, box.y0, x + rules.DROP, box.y1), layer)
-                for terminal, (x, box, layer) in boxes.items()]
-
     def draw(self):
         d = Drawing()
 
@@ -98,9 +80,9 @@ class RoutedRow(Cell):
         for instance, device, nets in self.devices_list:
             box = device.drawing().bbox
             placed = d.place(device, instance, x - box.x0, -box.y0)
-            for net, terminal, layer in self._drops(placed, device, nets):
-                pad = stack_to_m4(d, terminal, layer)
-                drops.append((net, pad))
+            for terminal, (x0, under, layer) in device.drops(placed).items():
+                pad = stack_to_m4(d, Box(x0, under.y0, x0 + rules.DROP, under.y1), layer)
+                drops.append((nets[terminal], pad))
             x += box.width
             gaps.append(Box(x, 0, x + rules.DEVICE_GAP, rules.DEVICE_GAP))
             x += rules.DEVICE_GAP
@@ -152,5 +134,5 @@ class RoutedRow(Cell):
         return d
 
     def devices(self):
-        return [f"X{instance} {nets['D']} {nets['G']} {nets['S']} {nets['B']} {device.name}"
+        return [f"X{instance} {' '.join(nets[terminal] for terminal in device.terminals)} {device.name}"
                 for instance, device, nets in self.devices_list]

@@ -104,6 +104,21 @@ MIM_TIE_REACH = 1000
 MIM_AREA_FF_PER_UM2 = 2.0
 MIM_PERIMETER_FF_PER_UM = 0.19
 
+# Precision poly resistor (res_xhigh_po, Magic's xpres). The kit models only these widths.
+# Magic extracts a body as l + 0.16 um long, so a device of length l is drawn
+# 0.16 um shorter, as the kit's own generator does.
+XPRES_WIDTHS = (350, 690, 1410, 2850, 5730)
+XPRES_L_DELTA = 160
+XPRES_LMIN = XPRES_L_DELTA + 350  # least l, a body 0.35 um long (P+ poly.1a)
+XPC_HEAD = 2160  # xpc past the body (licon.1c + li.5)
+XPRES_SPACE = 480  # resistor poly to other poly or to tap (poly.9)
+XPC_CONTACT_INSET = 100  # mcon and via1 inside an end contact
+
+# Nominal res_xhigh_po from the kit's base model: sheet resistance of the
+# body in Ohm per square, and the end resistance as a polynomial in 1/w (um)
+XPRES_SHEET_OHM = 2000.0
+XPRES_END_OHM = (20.576, 331.73, -46.62)
+
 # Current density at Tj = 90 C, from the technology LEF of sky130_fd_sc_hd
 # (sky130_fd_sc_hd__nom.tlef, LAYER sections, ACCURRENTDENSITY RMS for wires
 # and DCCURRENTDENSITY AVERAGE for cuts). Wires in mA per um of width, cuts
@@ -168,3 +183,12 @@ CONTROL_MIM_UNIT = 30
 CONTROL_ARRAY_GAP = 3000
 CONTROL_FEED_CLEARANCE = 1000
 CONTROL_TAB = 1500
+
+# Reference cell: nominal VREF, minimum supply, the nominal of each bias
+# output from VCTL and to VSS, and the level above which REFOK counts high
+# (with half of VCTL), below which no VCTL-domain gate reads it
+REFERENCE_VREF_V = 0.825
+REFERENCE_VMIN_V = 1.8
+REFERENCE_SOURCE_UA = 1.25
+REFERENCE_SINK_UA = 1.08
+REFOK_FLOOR_V = 1.0

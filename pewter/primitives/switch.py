@@ -15,6 +15,7 @@ class PowerSwitch(Cell):
     """
 
     ports = ("D", "G", "S", "B")
+    terminals = ports
 
     def __init__(self, device, w, fingers, current, l=0.5, source_first=True):
         if device not in rules.DEVICES:
@@ -133,6 +134,27 @@ class PowerSwitch(Cell):
         if self.is_pmos:
             d.paint("nwell", inner.grow(rules.TAP_WIDTH + rules.NWELL_ENCLOSE))
         return d
+
+    def drops(self, placed):
+        """Each terminal's drop: its x, the box under it and the box's layer.
+
+        The bar nearest the channel drops at the left end, the other bar
+        beside it, the gate from the right end of its lower bar and the body
+        from the lower left corner of the ring.
+        """
+        lower, upper = ("S", "D") if self.source_first else ("D", "S")
+        gate = placed.port("G")[0]
+        ring = placed.port("B")[0]
+        x0 = placed.dx
+        step = rules.DROP + rules.DROP_SPACE
+        if x0 + step + rules.DROP + rules.DROP_SPACE > gate.x1 - rules.DROP:
+            raise ValueError(f"{self.name} is too short for three drops side by side")
+        return {
+            lower: (x0, placed.port(lower)[0], "m2"),
+            upper: (x0 + step, placed.port(upper)[0], "m2"),
+            "G": (gate.x1 - rules.DROP, gate, "m1"),
+            "B": (ring.x0, ring, "m1"),
+        }
 
     def devices(self):
         model = rules.KIT_PREFIX + self.device
