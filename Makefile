@@ -109,5 +109,22 @@ injection-study: all
 	cat $(BUILD)/extracted/rectifier.spice $(BUILD)/extracted/control.spice > $(STUDY)/injection_cells.spice
 	$(PYTHON) benches/injection.py --netlist $(STUDY)/injection_cells.spice --table doc/injection.md
 
+# Fixed-seed mismatch samples of the reference benches at tt, outside CI.
+# VREF at 3.3 V has no row of its own, so a stretch row puts it in values.csv beside ref_error.
+MC := $(BUILD)/mc
+MC_BENCHES := reference
+RUNS ?= 40
+SEED ?= 0
+.PHONY: mc
+mc: all $(STUDY)/frontend_mc.toml
+	$(SIGNOFF) sim $(STUDY)/frontend_mc.toml $(MC_BENCHES) --corner tt --samples $(RUNS) --seed $(SEED) -j $(JOBS) --out $(MC)
+	$(PYTHON) benches/mc_summary.py $(MC)/spec/values.csv --expect $(RUNS)
+
+$(STUDY)/frontend_mc.toml: signoff/frontend.toml
+	mkdir -p $(STUDY)
+	sed -e 's|^include = |name = "frontend"\ninclude = |' signoff/frontend.toml > $@
+	printf '%s\n' '' '[[spec]]' 'name = "mc_vref_mid"' 'figure = "reference.vref_mid_v"' 'stretch = true' \
+		'samples = 2' 'unit = "V"' 'about = "VREF with VCTL held at 3.3 V, in each mismatch sample"' >> $@
+
 clean:
 	rm -rf $(BUILD)

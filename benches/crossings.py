@@ -23,6 +23,9 @@ SWEEPS = {
                       ["pce_bridge", "vce_bridge", "bridge_settled", "pce_hand_model", "pce_load_energy",
                        "levels_order", "reg_trip"]),
     "midrange": (["midrange"], ["--at", "peak=2.5"], ["midrange_pce", "midrange_toff", "midrange_rdy"]),
+    "reference": (["reference"], [], ["ref_error", "ref_bias_spread", "ref_current"]),
+    "reference_fast": (["reference_start"], ["--at", "ramp_us=1"], ["ref_start", "refok_settled", "refok_drop"]),
+    "reference_slow": (["reference_start"], ["--at", "ramp_us=20"], ["ref_start", "refok_settled", "refok_drop"]),
 }
 
 
@@ -91,7 +94,8 @@ def main(argv=None):
         run = run_name()
         rows = {}
         for name in SWEEPS:
-            rows.update(sweep(name, Path(args.out).resolve(), args.jobs))
+            for row, values in sweep(name, Path(args.out).resolve(), args.jobs).items():
+                rows.setdefault(row, {}).update(values)
     except (CrossingError, CharacteriseError) as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ Xref vctl_cell 0 vref refok iba1 iba2 ibpor ibmode ibspare reference
 Va1 iba1 0 {vsource}
 Va2 iba2 0 {vsource}
 Vsp ibspare 0 {vsource}
-Bsink lsink 0 V=v(vctl)-{vsink}
+Bsink lsink 0 V=max(v(vctl)-{vsink}, 0)
 Vpo lsink ibpor 0
 Vmo lsink ibmode 0
 

@@ -30,8 +30,8 @@ REFERENCE = (
     # down until n1 rises, and mt then holds st low, so nothing flows once
     # the core runs.
     ("ms", NFET, 1.04, 1, 4, 0.1, "p", "st", "VSS", "VSS"),
-    ("mt", NFET, 4, 2, 1, 0.1, "st", "n1", "VSS", "VSS"),
-    ("cs", PFET, 6, 1, 6, 0.1, "VCTL", "st", "VCTL", "VCTL"),
+    ("mt", NFET, 16, 4, 1, 0.1, "st", "n1", "VSS", "VSS"),
+    ("cs", PFET, 12, 2, 12, 0.1, "VCTL", "st", "VCTL", "VCTL"),
     # bias loop
     ("ps", PFET, 9.6, 2, 8, 0.1, "as", "p", "VCTL", "VCTL"),
     ("pst", PFET, 19.2, 2, 1, 0.1, "d", "p", "as", "VCTL"),

@@ -16,7 +16,7 @@ DECKS = {"bridge": ["rectifier", "control"], "heavy": ["rectifier", "control"], 
          "levels": ["control"], "mode_hold": ["control"], "hand_op": ["drivers", "control"],
          "esr": ["power_path"],
          "switch": ["switch_n_w200_l0p5_f20_i25_s", "switch_p_w400_l0p5_f40_i25_d"],
-         "mim": ["mim_u30_r10_c11_ring_m5"]}
+         "mim": ["mim_u30_r10_c11_ring_m5"], "reference": ["reference"], "reference_start": ["reference"]}
 
 
 def test_every_deck_is_listed():

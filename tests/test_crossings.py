@@ -51,11 +51,13 @@ def test_crossing_holds_its_row(row, place, value):
 
 
 def test_record_holds_every_row_at_every_crossing():
+    wanted = {}
     for name, (_, options, rows) in crossings.SWEEPS.items():
         for row in rows:
-            places = sorted(RECORD["rows"][row])
-            print(f"{name}: {row} at {', '.join(places)}")
-            assert places == sorted(crossings.where(corner, options) for corner in crossings.CORNERS)
+            wanted.setdefault(row, set()).update(crossings.where(corner, options) for corner in crossings.CORNERS)
+    for row, places in wanted.items():
+        print(f"{row} at {', '.join(sorted(places))}")
+        assert sorted(RECORD["rows"][row]) == sorted(places)
     recorded = {(row, place.split()[0]) for row, values in RECORD["rows"].items() for place in values}
     assert set(MISSES) <= recorded, f"listed crossings with no figure in the record: {set(MISSES) - recorded}"
 

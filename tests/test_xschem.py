@@ -86,12 +86,58 @@ def flatten(subcircuits, top):
     return ports, devices
 
 
+def is_resistor(model, nets):
+    return "__res_" in model and len(nets) == 3
+
+
 def terminals(model, nets):
-    """Pins in a form where a MOS's drain and source can be exchanged."""
+    """Pins in a form where a MOS's drain and source, or a resistor's ends, can be exchanged."""
+    # Sort each pair rather than take a frozenset, whose repr names the nets in
+    # an order that can differ between two equal sets
     if "fet" in model and len(nets) == 4:
         drain, gate, source, body = nets
-        return (frozenset((drain, source)), gate, body)
+        return (tuple(sorted((drain, source))), gate, body)
+    if is_resistor(model, nets):
+        plus, minus, body = nets
+        return (tuple(sorted((plus, minus))), body)
     return tuple(nets)
+
+
+def role(model, nets, position):
+    """A pin's place, the same for both ends that terminals() lets be exchanged."""
+    if ("fet" in model and len(nets) == 4 and position in (0, 2)) or (is_resistor(model, nets) and position < 2):
+        return "end"
+    return str(position)
+
+
+def merge_series(ports, devices):
+    """Resistors of one model in series through a net that touches nothing else, joined as netgen does."""
+    devices = list(devices)
+    while True:
+        ends = {}
+        for index, (_, model, _, nets) in enumerate(devices):
+            for position, net in enumerate(nets):
+                ends.setdefault(net, []).append((index, position))
+        for net, touching in ends.items():
+            if net in ports or len(touching) != 2:
+                continue
+            (first, first_end), (second, second_end) = touching
+            path, model, sizes, nets = devices[first]
+            other_path, other_model, other_sizes, other_nets = devices[second]
+            if first == second or max(first_end, second_end) > 1 or model != other_model:
+                continue
+            if not is_resistor(model, nets) or nets[2] != other_nets[2]:
+                continue
+            if {key: value for key, value in sizes.items() if key != "l"} != \
+                    {key: value for key, value in other_sizes.items() if key != "l"}:
+                continue
+            merged = dict(sizes, l=sizes.get("l", 0.0) + other_sizes.get("l", 0.0))
+            pins = [nets[1 - first_end], other_nets[1 - second_end], nets[2]]
+            devices[first] = (f"{path}+{other_path}", model, merged, pins)
+            del devices[second]
+            break
+        else:
+            return devices
 
 
 def signatures(ports, devices, rounds=4):
@@ -111,7 +157,7 @@ def signatures(ports, devices, rounds=4):
         for _, model, sizes, nets in devices:
             shape = describe(model, sizes, nets)
             for position, net in enumerate(nets):
-                touches[net].append((position, repr(shape)))
+                touches[net].append((role(model, nets, position), repr(shape)))
         names = {net: name if name.startswith("port ") else f"internal {hash(tuple(sorted(touches[net]))):x}"
                  for net, name in names.items()}
 
@@ -128,6 +174,8 @@ def compare(schematic_text, generated_text, cell):
 
     schematic_ports, schematic_devices = flatten(schematic, cell)
     generated_ports, generated_devices = flatten(generated, cell)
+    schematic_devices = merge_series(schematic_ports, schematic_devices)
+    generated_devices = merge_series(generated_ports, generated_devices)
     if schematic_ports != generated_ports:
         return [f"ports differ: schematic {' '.join(schematic_ports)}, generator {' '.join(generated_ports)}"]
 
@@ -182,6 +230,8 @@ def test_schematic_matches_generator(cell):
     assert not problems, f"{cell}: the schematic and the generator differ"
 
     _, devices = flatten(read_subcircuits(exported.read_text()), cell)
+    unbiased = [path for path, model, _, nets in devices if "__res_" in model and len(nets) != 3]
+    assert not unbiased, f"{cell}: resistors without a body pin: {', '.join(unbiased)}"
     print(f"  all {len(devices)} kit devices match")
 
 
@@ -258,6 +308,50 @@ def test_missing_subcircuit_is_reported():
     assert compare(FLAT, GENERATED, "bridge") != []
 
 
+STRING = """\
+.subckt res_x0p35_l20_n3 P N B
+XR1 P n1 B sky130_fd_pr__res_xhigh_po_0p35 l=20
+XR2 n1 n2 B sky130_fd_pr__res_xhigh_po_0p35 l=20
+XR3 n2 N B sky130_fd_pr__res_xhigh_po_0p35 l=20
+.ends res_x0p35_l20_n3
+.subckt div A T VSS
+Xr A T VSS res_x0p35_l20_n3
+XM1 VSS T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends div
+"""
+
+
+def test_series_segments_merge_into_one_resistor():
+    print("a string of 3 segments of 20 um against one resistor of 60 um, its ends written the other way round")
+    single = (".subckt div A T VSS\nXR1 T A VSS sky130_fd_pr__res_xhigh_po_0p35 L=60 mult=1 m=1\n"
+              "XM1 VSS T VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 m=1\n.ends\n")
+    assert compare(single, STRING, "div") == []
+    assert compare(single.replace("L=60", "L=40"), STRING, "div") != []
+    assert compare(single.replace("0p35 L=60", "1p41 L=60"), STRING, "div") != []
+
+
+TAPPED = """\
+.subckt div A T VSS
+XR1 A n1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
+XR2 n1 n2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
+XR3 n2 T VSS sky130_fd_pr__res_xhigh_po_0p35 l=20
+XM1 VSS n1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
+.ends div
+"""
+
+
+def test_series_segments_through_a_gate_stay_apart():
+    print("a string of 3 segments with its first inner net on a gate, then with that gate on T")
+    _, devices = flatten(read_subcircuits(TAPPED), "div")
+    merged = merge_series(["A", "T", "VSS"], devices)
+    lengths = sorted(sizes["l"] for _, model, sizes, _ in merged if "__res_" in model)
+    print(f"  resistors of {lengths} um after merging")
+    assert lengths == [20, 40]
+    assert compare(STRING, TAPPED, "div") != []
+    untapped = TAPPED.replace("XM1 VSS n1", "XM1 VSS T")
+    assert compare(STRING, untapped, "div") == []
+
+
 # Table-driven schematics
 
 def load_from_tables():
@@ -287,3 +381,33 @@ def test_table_driven_schematic_without_devices_is_refused(tmp_path):
     path.write_text("v {xschem version=3.4.5 file_version=1.2}\nG {}\n")
     with pytest.raises(ValueError, match="no device block"):
         from_tables.written(path, table, origin, per_row)
+
+
+# Wired schematic of the reference cell
+
+def load_reference_sheet():
+    return helpers.load_module(SCHEMATICS / "reference_sheet.py")
+
+
+def test_reference_sheet_matches_its_tables():
+    reference_sheet = load_reference_sheet()
+    assert reference_sheet.main(["--check"]) == 0, "run xschem/reference_sheet.py to write the sheet again"
+
+
+def test_reference_sheet_takes_its_sizes_from_the_tables():
+    reference_sheet = load_reference_sheet()
+    devices = [row if row[0] != "n2" else row[:2] + (160,) + row[3:] for row in reference_sheet.REFERENCE]
+    resistors = [row if row[0] != "r0" else row[:3] + (4,) + row[4:] for row in reference_sheet.RESISTORS]
+    text = reference_sheet.written(devices, resistors)
+    print("n2 at 160 um and r0 with 4 segments", flush=True)
+    assert "name=MN2\nL=2\nW=160\n" in text
+    assert "name=R0\nL=80\n" in text
+    assert text.count("\nN ") == reference_sheet.written().count("\nN ")
+
+
+def test_reference_sheet_refuses_a_changed_topology():
+    reference_sheet = load_reference_sheet()
+    devices = [row if row[0] != "mt" else row[:7] + ("p",) + row[8:] for row in reference_sheet.REFERENCE]
+    print("mt with its gate on p instead of n1", flush=True)
+    with pytest.raises(ValueError, match="joined|pieces"):
+        reference_sheet.written(devices)
