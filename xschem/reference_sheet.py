@@ -421,7 +421,9 @@ def refok_level(sheet, x0, ports):
     speed = hold + 220
     left = speed + 300
     right, middle = left + 280, left + 140
-    smoothing = right + 220
+    first = right + 220
+    second = first + 260
+    smoothing = second + 220
     pull = smoothing + 200
 
     # Divider rt, rm, rd with mh across rt
@@ -469,14 +471,18 @@ def refok_level(sheet, x0, ports):
     sheet.body("lb")
     sheet.body("la")
 
-    # rh and ch filter VREF into vh
-    rh = sheet.resistor("rh", smoothing, -430, flip=True)
-    ch = sheet.mos("ch", smoothing - 20, -150, flip=True)
-    sheet.wire(kr["G"], rh["N"], ch["G"])
-    sheet.wire(rh["P"], (smoothing, -480))
-    sheet.label((smoothing, -480), "VREF", stub=(smoothing + 60, -480))
-    sheet.wire(rh["B"], (smoothing + 40, -430))
-    sheet.down((smoothing + 40, -430))
+    # h1, h2 copy VREF at a quarter scale into rh, and ch filters the copy vh
+    copy_px = sheet.copy("h1", "h1t", first, label="px")
+    copy_p = sheet.copy("h2", "h2t", second, label="p")
+    rh = sheet.resistor("rh", smoothing, -200, flip=True)
+    ch = sheet.mos("ch", smoothing - 140, -100)
+    sheet.wire(copy_px, (first + 20, -400), (second + 20, -400))
+    sheet.wire(copy_p, (second + 20, -400), (smoothing, -400), rh["P"])
+    sheet.wire(kr["G"], (right + 60, -400), (right + 60, -300), (smoothing - 180, -300), (smoothing - 180, -100), ch["G"])
+    sheet.wire((smoothing - 180, -300), (smoothing, -300))
+    sheet.down(rh["N"])
+    sheet.wire(rh["B"], (smoothing + 40, -200))
+    sheet.down((smoothing + 40, -200))
     sheet.capacitor("ch")
 
     # kq holds ko high until the tail runs
