@@ -32,6 +32,8 @@ The second sign-off run is made even when the first one fails, and `make test` f
 
 `make crossings` runs the levels and bridge benches and the midrange bench at 2.5 V peak with `signoff sim` at four crossings of the corners (ss at 85 C with low R and C, ff at -40 C with high R and C, and fs and sf at 27 C) and records every figure that a row judges in `tests/cases/crossings.json`, naming the commit it ran on. `tests/test_crossings.py` holds each recorded figure against its row. The target is not part of `make test`, and it took 4 min 42 s in its last run, four runs at a time beside a CI run on two other cores of an 8-core machine.
 
+`make mc RUNS=N SEED=S` runs N mismatch samples of the reference bench at tt with `signoff sim`, with the seed draw S (40 and 0 by default), and prints the worst VREF error with its sample and the mean and spread of VREF at 3.3 V ([doc/reference.md](doc/reference.md)). It runs on a copy of `signoff/frontend.toml` in `build/study` that adds an unbinding row for VREF at 3.3 V, so that the run records it, and it fails when fewer samples than N come back. The POR's bench will join it. It is not part of `make test`.
+
 `make study-config` writes `build/study/frontend_study.toml`, a copy of `signoff/frontend.toml` with the study benches of `doc/studies/studies.toml` and the crossing corners of `doc/studies/crossings.toml` added, so that `signoff sim` can run them, as [doc/rules.md](doc/rules.md) shows. It is not part of `make test`.
 
 `make injection-study` measures the forward current of each switch's drain-to-body junction at every corner, in steady state and at cold start, and writes [doc/injection.md](doc/injection.md). It takes about 40 seconds on three cores and is not part of `make test`. The bridge note ([doc/bridge.md](doc/bridge.md)) explains the figures.
@@ -56,7 +58,7 @@ The schematics and symbols in `xschem/` use the kit's xschem library. Open them 
 xschem --rcfile xschem/xschemrc xschem/rectifier.sch
 ```
 
-The pytest case `tests/test_xschem.py` compares every exported schematic with the generator's netlist, device by device. A schematic that differs from the layout in a model, a size or a connection fails it. The device blocks of `active_diode.sch` and `control_row.sch` are written from the device tables in `pewter/drivers.py` and `pewter/control.py`. After you change a table, run `.venv/bin/python xschem/from_tables.py`, and `tests/test_xschem.py` fails until you do.
+The pytest case `tests/test_xschem.py` compares every exported schematic with the generator's netlist, device by device, after merging series resistor segments as LVS does. A schematic that differs from the layout in a model, a size or a connection fails it. The device blocks of `active_diode.sch` and `control_row.sch` are written from the device tables in `pewter/drivers.py` and `pewter/control.py`. After you change a table, run `.venv/bin/python xschem/from_tables.py`, and `tests/test_xschem.py` fails until you do. The wired sheet `reference.sch` is written whole from the tables in `pewter/reference.py` by `.venv/bin/python xschem/reference_sheet.py`, with the same check.
 
 ## Repository
 
