@@ -23,7 +23,7 @@ SWEEPS = {
                       ["pce_bridge", "vce_bridge", "bridge_settled", "pce_hand_model", "pce_load_energy",
                        "levels_order", "reg_trip"]),
     "midrange": (["midrange"], ["--at", "peak=2.5"], ["midrange_pce", "midrange_toff", "midrange_rdy"]),
-    "reference": (["reference"], [], ["ref_error", "ref_bias_spread", "ref_current"]),
+    "reference": (["reference"], ["--samples", "0"], ["ref_error_nominal", "ref_bias_spread", "ref_current"]),
     "reference_fast": (["reference_start"], ["--at", "ramp_us=1"], ["ref_start", "refok_settled", "refok_drop"]),
     "reference_slow": (["reference_start"], ["--at", "ramp_us=20"], ["ref_start", "refok_settled", "refok_drop"]),
 }
@@ -35,7 +35,8 @@ class CrossingError(Exception):
 
 def where(corner, options):
     """The place that signoff names in values.csv for a corner under the sweep's parameters."""
-    return " ".join([corner, *(option for option in options if option != "--at")])
+    settings = [value for flag, value in zip(options, options[1:]) if flag == "--at"]
+    return " ".join([corner, *settings])
 
 
 def read_values(path, rows, places):

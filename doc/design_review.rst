@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-This table holds every finding of the four reviews of the plan: R1 to R9 of
-the first, S1 to S5 of the second, T1 to T5 of the third and U1 to U5 of the
-fourth (Design review of the front-end plan). The first two reviews gave no
+This table holds every finding of the first four reviews of the plan: R1 to
+R9 of the first, S1 to S5 of the second, T1 to T5 of the third and U1 to U5
+of the fourth (Design review of the front-end plan), and V1 of the fifth and
+W1 of the sixth, which the reference cell answers. The first two reviews gave no
 severity, so those rows say "not rated". A finding is closed only when the
 test or run in its last column passes. The figures come from the sign-off run
 of the issue 25 landing in the run table (Sign-off runs and their cost, Whole
@@ -202,3 +203,25 @@ that is not met yet.
        transient needs the rectifier and the rail.
      - Row pce_hand_model in every sign-off run, ``tests/test_hand_op.py``.
        Met.
+   * - V1
+     - The comparators' bias tracks VDC: too much current at high input,
+       too slow at low input.
+     - high
+     - The reference cell gives constant bias currents from VCTL (Reference
+       and bias cell). The active diodes still take their bias from VDC;
+       they move onto the cell's IBA1 and IBA2 with the lean comparators.
+     - Row ref_bias_spread: the five outputs within 2.6, 6.9 and 4.5 % of
+       their nominals at tt, ss_cold and ff_hot in the sign-off run of the
+       issue 26 landing. The drivers' budget and the midrange rows stay
+       open until the comparators use it.
+   * - W1
+     - The POR and RDY act on a reference that has no supply or has not
+       settled.
+     - high
+     - REFOK with hysteresis, high once VREF has settled, from a comparator
+       of VCTL's divider against a filtered copy of VREF and a timer. Not
+       yet wired to PGOOD or RDY.
+     - Bench reference_start, rows ref_start, refok_settled and refok_drop.
+       On the 1 us fall REFOK of the extracted cell stays high below VMIN,
+       and on the 20 us ramp VREF reads up to 2.4 % high until the ramp
+       ends. Listed (Reference and bias cell, What is not met).

@@ -3,8 +3,8 @@
 from . import rules
 from .cells import Bridge, PowerPath, Rectifier, Storage
 from .control import Control
-from .reference import Reference
 from .primitives import MimArray, PowerSwitch
+from .reference import Reference
 
 
 def bridge_switches():
@@ -25,7 +25,7 @@ def front_end():
     rectifier = Rectifier(power_path)
     control = Control()
     reference = Reference()
-    return [bridge, storage, power_path, control.row, control, rectifier.drivers, rectifier, reference]
+    return [bridge, storage, power_path, control.row, control, reference, rectifier.drivers, rectifier]
 
 
 def primitives():

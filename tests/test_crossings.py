@@ -25,8 +25,9 @@ MISSES = {
 def limits():
     """Each row's bounds, from the project's configuration and the locked limits."""
     rows = {}
-    for name in ("frontend.toml", "frontend.limits.toml"):
-        for spec in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", []):
+    for path in (ROOT / "signoff" / "frontend.toml", ROOT / "signoff" / "frontend.limits.toml",
+                 ROOT / "doc" / "studies" / "crossings.toml"):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
             rows[spec["name"]] = (spec.get("min"), spec.get("max"))
     return rows
 
@@ -84,6 +85,7 @@ def test_values_read_at_every_place(tmp_path):
 def test_place_under_a_parameter():
     assert crossings.where("sf", ["--at", "peak=2.5"]) == "sf peak=2.5"
     assert crossings.where("sf", []) == "sf"
+    assert crossings.where("sf", ["--samples", "0"]) == "sf"
 
 
 @pytest.mark.parametrize("lines, words", [

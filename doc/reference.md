@@ -60,8 +60,43 @@ Once the comparator finds VCTL above its level, tc charges the timer node tm, an
 
 ## Results
 
-RESULTS
+All figures below come from the extracted cell in the sign-off run of the issue 26 landing (`signoff run signoff/frontend.toml`, run table, Whole runs), unless a line names another run.
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| VREF at VMIN (1.8 V) | 0.8158 V | 0.8012 V | 0.8148 V | |
+| VREF at 3.3 V | 0.8198 V | 0.8078 V | 0.8183 V | |
+| VREF at 5 V | 0.8246 V | 0.8148 V | 0.8226 V | |
+| ref_error | 1.11 % | 2.89 % | 1.24 % | at most 4 %, met |
+| ref_bias_spread | 2.57 % | 6.87 % | 4.47 % | at most 20 %, met |
+| ref_current at 3.3 V | 10.60 uA | 8.86 uA | 12.95 uA | at most 15 uA, met |
+| ref_start, 1 us ramp | 2.32 us | 3.00 us | 2.02 us | at most 2 us, missed |
+| ref_start, 20 us ramp | 12.93 us | 13.01 us | 12.90 us | at most 2 us, missed |
+| refok_settled, 1 us ramp | 0.02 % | 0.07 % | 0.03 % | at most 1 % |
+| refok_settled, 20 us ramp | 1.49 % | 2.45 % | 1.06 % | at most 1 %, missed |
+| refok_drop, 1 us fall | 1.8 V | 1.8 V | 1.8 V | 0, missed |
+| refok_drop, 20 us fall | 0 | 0 | 0 | 0, met |
+| VCTL at REFOK's rise, 20 us ramp | 2.81 V | 2.98 V | 2.54 V | |
+| VCTL at REFOK's fall, 20 us fall | 2.04 V | 2.02 V | 2.04 V | |
+
+Over the 40 mismatch samples at tt, ref_error ranges from 0.55 to 3.47 % with a mean of 1.30 %, so the worst sample keeps 0.5 points of the 4 % row. VREF's spread over the corners is the NMOS threshold's spread through V(g); between 1.8 and 5 V VREF moves by 1.0 to 1.7 %.
+
+VREF's nominal, 0.825 V, lies at the middle of the three corners and the samples. The outputs from VCTL read 1.22 to 1.33 uA and those to VSS 1.05 to 1.10 uA over the corners and levels (reference bench, same run).
+
+At the crossings of the corners VREF moves with the threshold voltage, which the locked corners pair with temperature so that the two partly cancel. The crossing figures are in the run table (Crossings of the corners).
 
 ## What is not met
 
-NOTMET
+Three rows miss on the extracted cell, and `signoff/pending` lists them.
+
+On the 20 us ramp VREF reads 1.1 to 2.4 % above its final value for as long as VCTL rises, so ref_start ends only with the ramp (12.9 to 13.0 us after VMIN), and REFOK rises with VREF 1.1 to 2.4 % off. The row places the cell's 64 devices and eight resistor strings in one row 1.06 mm long, and the tracks of the mirrors' gates p and px run along it. Their wiring to VSS-side nets (85 and 117 fF in the extracted netlist) must be charged with VCTL through the mirrors' diodes, which adds C times 0.25 V/us, about 4 % of the core's 0.9 uA, to every copy while VCTL ramps. The schematic alone settles within 1.2 us on the same ramp.
+
+On the 1 us fall the same wiring takes the diodes' current to about zero, the core's copies collapse, and with them the comparator's tail and load, so REFOK stays high until VCTL is near 1 V. The schematic falls at 2.3 V, and the extracted cell falls at 2.0 V on the 20 us fall.
+
+These attempts were made, each on the schematic and then on the extracted cell with `signoff sim`:
+
+1. VREF filtered for the comparator by a resistor and a MOS capacitor. The filter loaded VREF's own node, and ref_start on the 1 us ramp grew to 5 to 7 us.
+2. A quarter-scale copy of VREF for the comparator with its own resistor and a 1.8 pF filter, the tap sped up on fast edges by ce, and the comparison moved to 1.2 V so that the pair's tail keeps its headroom. The schematic then meets all three rows. On the extracted cell vh holds at 1.0 V through the fall, but ko does not rise.
+3. The devices reordered so that the gates' tracks are short (p's wiring fell from 153 to 85 fF), and the comparator's load doubled. The 1 us settling improved from 3.3 to 2.0 to 3.0 us and refok_settled from 7.7 to 2.4 %; refok_drop did not move.
+
+The next step is a layout in more than one row, which shortens the gate tracks, together with a higher core current within the 15 uA budget.

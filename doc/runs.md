@@ -105,6 +105,7 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `signoff run signoff/frontend.toml`, issue 26 landing (reference cell and its two benches) | 8 cores | 12 min 13 s | spec 556 s (the reference bench's 43 runs 15 to 18 s each, reference_start 14 to 24 s a run), drc 232 s, faults 175 s |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 25 landing (commit 134ae20) | 2 cores (taskset), beside `make crossings` on four others for its first 5 minutes | 30 min 16 s | frontend spec 1280 s (rail 108 to 143 s a run, midrange 86 to 111 s), frontend faults 269 s, frontend drc 212 s, pytest 166 s |
 | `signoff run signoff/frontend.toml -j 7`, issue 25 landing (rail at 0.25 and 0.2 ns and shorter, midrange at 0.25 ns) | 8 cores | 11 min 30 s | spec 522 s (rail 151 to 214 s a run, midrange 105 to 130 s), drc 256 s, faults 167 s |
 | `signoff run signoff/primitives.toml -j 7`, issue 25 landing | 8 cores | 1 min 13 s | drc, lvs, pex and spec |
@@ -142,7 +143,7 @@ Most of the DRC time is the MIM array, which is checked twice (inside `power_pat
 
 ## Projection of the plan on 2 cores
 
-The table lists every bench of the plan and of the reviews with its runs, as cut now, at the rates of the clean-clone CI run of the issue 25 landing on 2 cores (Whole runs). A bench that exists is counted at its measured CPU time in that run. A transient bench that is not built yet costs 3 s of loading and 13 s per simulated us, the middle of the bridge, heavy and passive benches there (11 to 17 s per us at 0.5 ns, two runs at once on two cores). The finished front end (doubler switches, reference, mode comparator and divider, POR and load switch beside the rectifier) has more devices and more edges, so the second column takes every transient at 1.5 times the first, 20 s per us for a bench not built yet. The DC benches cost 4 s a run. DRC, LVS and PEX are counted at twice the 226 s of the issue 17 landing's 8-core sign-off run, with half as much again for the top cell.
+The table lists every bench of the plan and of the reviews with its runs, as cut now, at the rates of the clean-clone CI run of the issue 25 landing on 2 cores (Whole runs), except the two reference benches, which are new in the issue 26 landing. A bench that exists is counted at its measured CPU time in that run. A transient bench that is not built yet costs 3 s of loading and 13 s per simulated us, the middle of the bridge, heavy and passive benches there (11 to 17 s per us at 0.5 ns, two runs at once on two cores). The finished front end (doubler switches, reference, mode comparator and divider, POR and load switch beside the rectifier) has more devices and more edges, so the second column takes every transient at 1.5 times the first, 20 s per us for a bench not built yet. The DC benches cost 4 s a run. DRC, LVS and PEX are counted at twice the 226 s of the issue 17 landing's 8-core sign-off run, with half as much again for the top cell.
 
 These cuts are chosen:
 
@@ -167,8 +168,8 @@ No corner, sample or fault is dropped.
 | midrange at 2.5, 3 and 3.5 V peak, 0.25 ns (measured) | 3 corners x 3 | 4.06 us | 14.9 | 22.4 |
 | mode_hold (measured) | 3 corners | 2.21 us | 0.3 | 0.3 |
 | levels (measured) | 3 corners | 122 us of slow ramps | 0.4 | 0.4 |
-| reference, DC steps | 3 corners and 40 samples | - | 2.9 | 2.9 |
-| reference_start, slow ramps | 3 corners | - | 0.5 | 0.5 |
+| reference, settled steps (measured, 15 to 18 s a run) | 3 corners and 40 samples | 50 us | 11.2 | 11.2 |
+| reference_start, 1 and 20 us ramps (measured, 14 to 24 s a run) | 3 corners x 2 | 14 and 52 us | 1.9 | 1.9 |
 | drivers_power | 3 corners | 4.06 us | 2.8 | 4.2 |
 | doubler (release, first decision, two strobes, two windows) | 3 corners | 11 us | 7.3 | 11.2 |
 | doubler_por_high | 3 corners | 11 us | 7.3 | 11.2 |
@@ -177,16 +178,16 @@ No corner, sample or fault is dropped.
 | step, on either half cycle | 3 corners x 2 | 7 us | 9.4 | 14.3 |
 | step_high, on either half cycle | 3 corners x 2 | 10.2 us | 13.6 | 20.7 |
 | brownout, the five gaps in one run a corner, whose lead-in gives startup_load's rows | 3 corners | 32.8 us | 21.5 | 33.0 |
-| por, on the POR and reference cells with VDC forced | 3 corners and 40 samples | - | 2.9 | 2.9 |
+| por, on the POR and reference cells with VDC forced, at the reference bench's rate | 3 corners and 40 samples | - | 11.2 | 11.2 |
 | model, five peaks | tt | 25 us | 5.5 | 8.4 |
 | faults bridge_tenth_width, cross_gates_pce and cross_gates_lvs (measured: 269 s on 2 cores) | 2 builds, 6 runs, 1 LVS | 4.06 us | 9.0 | 11.7 |
 | fault por_hysteresis_lvs | LVS | - | 1.0 | 1.0 |
 | fault por_hysteresis_threshold | 3 corners and 40 samples | - | 3.9 | 3.9 |
 | fault model_mode_swap (build, then the model bench) | tt | 25 us | 6.5 | 9.4 |
 | drc, lvs and pex of every cell | | - | 11.3 | 11.3 |
-| Total | | | 148 | 209 |
+| Total | | | 166 | 227 |
 
-The plan then projects to about 148 CPU minutes, or 74 minutes on 2 cores, at the measured rate, and to about 209 CPU minutes, or 105 minutes, with the margin for the finished front end. Both are far over the 40 minutes of the frontend sign-off. The projection of the issue 17 landing (51 and 66 minutes) took 8 s per us from an 8-core run, where each run had a core of its own. On the 2-core CI run two simulations share the cores, and the same 0.5 ns benches cost 11 to 17 s per us.
+The plan then projects to about 166 CPU minutes, or 83 minutes on 2 cores, at the measured rate, and to about 227 CPU minutes, or 114 minutes, with the margin for the finished front end. The reference benches are counted at their CPU time in the 8-core sign-off run of the issue 26 landing, where each run had a core of its own, and the POR bench, which carries the same 40 samples, at the reference bench's rate. Both are far over the 40 minutes of the frontend sign-off. The projection of the issue 17 landing (51 and 66 minutes) took 8 s per us from an 8-core run, where each run had a core of its own. On the 2-core CI run two simulations share the cores, and the same 0.5 ns benches cost 11 to 17 s per us.
 
 The rail bench, which was a sixth of the total at 0.1 ns, now costs 12 CPU minutes against 28 in the CI run of the issue 17 landing (1663 s). midrange doubled, because its figures do not agree at 0.5 ns. The benches that are over are brownout (22 to 33 CPU minutes), midrange (15 to 22), step_high (14 to 21), step (9 to 14) and the two doubler benches (15 to 22 together). These remain to be done:
 
