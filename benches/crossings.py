@@ -24,8 +24,8 @@ SWEEPS = {
                        "levels_order", "reg_trip"]),
     "midrange": (["midrange"], ["--at", "peak=2.5"], ["midrange_pce", "midrange_toff", "midrange_rdy"]),
     "reference": (["reference"], ["--samples", "0"], ["ref_error_nominal", "ref_bias_spread", "ref_current"]),
-    "reference_fast": (["reference_start"], ["--at", "ramp_us=1"], ["ref_start", "refok_settled", "refok_drop"]),
-    "reference_slow": (["reference_start"], ["--at", "ramp_us=20"], ["ref_start", "refok_settled", "refok_drop"]),
+    "reference_fast": (["reference_start"], ["--at", "ramp_us=1.0"], ["ref_start", "refok_settled", "refok_drop"]),
+    "reference_slow": (["reference_start"], ["--at", "ramp_us=20.0"], ["ref_start", "refok_settled", "refok_drop"]),
 }
 
 

@@ -192,6 +192,14 @@ def efficiency(vectors, freq=FREQ, cycles=CYCLES, stop=None, load_node="vdc", lo
     return {"start": start, "stop": stop, "load_energy": load_energy, "source_energy": source_energy, "pce_pct": pce}
 
 
+def report(result, names, notes):
+    """Print each figure as signoff reads it, then the notes."""
+    for name in names:
+        print(f"{name} = {result[name]:.9g}")
+    for note in notes:
+        print(f"note: {note}")
+
+
 def deck_figure(log, name="pce_pct"):
     """The one value that the deck printed under name in its log."""
     try:

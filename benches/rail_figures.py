@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from pce_from_load import CYCLES, FREQ, LEAST_POINTS_PER_CYCLE, RawError, integral, read_raw, vector  # noqa: E402
+from pce_from_load import CYCLES, FREQ, LEAST_POINTS_PER_CYCLE, RawError, integral, read_raw, report, vector  # noqa: E402
 
 # Enable time reported when RDY never rises, finite so that it fails any row rather than the parse
 NEVER_US = 1000.0
@@ -146,10 +146,7 @@ def main(argv=None):
     except RawError as error:
         print(f"rail_figures: error: {error}", file=sys.stderr)
         return 1
-    for name in NAMES:
-        print(f"{name} = {result[name]:.9g}")
-    for note in notes:
-        print(f"note: {note}")
+    report(result, NAMES, notes)
     return 0
 
 

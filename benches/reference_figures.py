@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from pce_from_load import RawError, integral, read_raw, vector  # noqa: E402
+from pce_from_load import RawError, integral, read_raw, report, vector  # noqa: E402
 from pewter import rules  # noqa: E402
 
 VMIN = rules.REFERENCE_VMIN_V
@@ -228,10 +228,7 @@ def main(argv=None):
     except RawError as error:
         print(f"reference_figures: error: {error}", file=sys.stderr)
         return 1
-    for name in names:
-        print(f"{name} = {result[name]:.9g}")
-    for note in notes:
-        print(f"note: {note}")
+    report(result, names, notes)
     return 0
 
 

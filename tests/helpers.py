@@ -58,6 +58,12 @@ def script_figures(done, names):
     return one_each(found, names, script)
 
 
+def printed(done):
+    """Every figure that a post script printed, after it exited cleanly."""
+    assert done.returncode == 0, done.stderr
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
 def assert_refused(done, words, script):
     """The script failed, said why, and printed nothing that reads as a figure."""
     assert done.returncode != 0, f"{script.name} accepted what it must refuse"

@@ -1,6 +1,5 @@
 # Summary of the reference bench's mismatch samples
 
-import re
 import statistics
 from pathlib import Path
 
@@ -31,9 +30,7 @@ def cli(*args):
     return run_script(SCRIPT, *args, timeout=60)
 
 
-def printed(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+printed = helpers.printed
 
 
 def assert_refused(done, words):

@@ -93,9 +93,7 @@ def cli(*args):
     return run_script(SCRIPT, *args, timeout=60)
 
 
-def printed(done):
-    assert done.returncode == 0, done.stderr
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+printed = helpers.printed
 
 
 def run_steps(tmp_path, found, binary=True):
