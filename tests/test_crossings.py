@@ -19,6 +19,11 @@ MISSES = {
     ("midrange_toff", "ss_hot"): "crossing_midrange_toff",
     ("midrange_toff", "fs"): "crossing_midrange_toff",
     ("midrange_toff", "sf"): "crossing_midrange_toff",
+    **{("ref_error_nominal", corner): "crossing_ref_error" for corner in ("ss_hot", "ff_cold", "fs", "sf")},
+    **{("ref_start", f"{corner} ramp_us={ramp}"): "crossing_ref_start"
+       for corner in ("ss_hot", "ff_cold", "fs", "sf") for ramp in ("1.0", "20.0")},
+    **{("refok_settled", f"{corner} ramp_us=20.0"): "crossing_refok_settled" for corner in ("ss_hot", "ff_cold", "fs", "sf")},
+    **{("refok_drop", f"{corner} ramp_us=1.0"): "crossing_refok_drop" for corner in ("ss_hot", "ff_cold", "fs", "sf")},
 }
 
 
@@ -39,7 +44,8 @@ def cases():
     for row, values in RECORD["rows"].items():
         for place, value in values.items():
             corner = place.split()[0]
-            marks = [pytest.mark.miss(MISSES[row, corner])] if (row, corner) in MISSES else []
+            listed = MISSES.get((row, place), MISSES.get((row, corner)))
+            marks = [pytest.mark.miss(listed)] if listed else []
             yield pytest.param(row, place, value, marks=marks, id=f"{row}-{corner}")
 
 
@@ -59,7 +65,8 @@ def test_record_holds_every_row_at_every_crossing():
     for row, places in wanted.items():
         print(f"{row} at {', '.join(sorted(places))}")
         assert sorted(RECORD["rows"][row]) == sorted(places)
-    recorded = {(row, place.split()[0]) for row, values in RECORD["rows"].items() for place in values}
+    recorded = {(row, key) for row, values in RECORD["rows"].items() for place in values
+                for key in (place, place.split()[0])}
     assert set(MISSES) <= recorded, f"listed crossings with no figure in the record: {set(MISSES) - recorded}"
 
 

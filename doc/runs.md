@@ -54,7 +54,7 @@ The rail's settled times come from the 0.1 ns runs of the 95- and 60-cycle decks
 
 ## Crossings of the corners
 
-The locked corners pair a slow process with the cold end and a fast process with the hot end. `make crossings` runs the shortest benches once, outside CI, at the four crossings of them: ss at 85 C with low R and C (ss_hot), ff at -40 C with high R and C (ff_cold), and fs and sf at 27 C. The corners are those of `doc/studies/crossings.toml`, which `make study-config` adds to the study copy of `signoff/frontend.toml`. The bridge bench's hand analysis takes the temperature and resistor corner that signoff sets for the run, so it works at a corner that the locked file does not name. The target records every figure below in `tests/cases/crossings.json`, and `tests/test_crossings.py` holds each against its row. Its run on commit 134ae20fe1 took 4 min 42 s, four runs at a time beside a CI run on two other cores.
+The locked corners pair a slow process with the cold end and a fast process with the hot end. `make crossings` runs the shortest benches once, outside CI, at the four crossings of them: ss at 85 C with low R and C (ss_hot), ff at -40 C with high R and C (ff_cold), and fs and sf at 27 C. The corners are those of `doc/studies/crossings.toml`, which `make study-config` adds to the study copy of `signoff/frontend.toml`. The bridge bench's hand analysis takes the temperature and resistor corner that signoff sets for the run, so it works at a corner that the locked file does not name. The target records every figure below in `tests/cases/crossings.json`, and `tests/test_crossings.py` holds each against its row. The figures below come from its run on commit 82a3ff2873 of the issue 26 landing, four runs at a time, with the reference bench run without mismatch samples (row ref_error_nominal of `doc/studies/crossings.toml`).
 
 | Row | ss_hot | ff_cold | fs | sf | Limit |
 |---|---|---|---|---|---|
@@ -68,8 +68,19 @@ The locked corners pair a slow process with the cold end and a fast process with
 | midrange_pce (2.5 V peak) | 62.45 %, missed | 67.15 % | 71.58 % | 69.27 % | at least 65 % |
 | midrange_toff (2.5 V peak) | 4.95 ns, missed | 1.40 ns | 2.76 ns, missed | 3.79 ns, missed | at most 2 ns |
 | midrange_rdy (2.5 V peak) | 1 | 1 | 1 | 1 | exactly 1 |
+| ref_error, no samples | 4.05 %, missed | 6.18 %, missed | 5.02 %, missed | 6.15 %, missed | at most 4 % |
+| ref_bias_spread | 8.68 % | 7.29 % | 7.05 % | 10.55 % | at most 20 % |
+| ref_current | 13.18 uA | 8.61 uA | 11.01 uA | 10.20 uA | at most 15 uA |
+| ref_start, 1 us ramp | 2.07 us, missed | 2.90 us, missed | 2.39 us, missed | 2.29 us, missed | at most 2 us |
+| ref_start, 20 us ramp | 12.89 us, missed | 12.99 us, missed | 12.93 us, missed | 12.94 us, missed | at most 2 us |
+| refok_settled, 1 us ramp | 0.06 % | 0.07 % | 0.06 % | 0.06 % | at most 1 % |
+| refok_settled, 20 us ramp | 1.08 %, missed | 2.25 %, missed | 1.43 %, missed | 1.54 %, missed | at most 1 % |
+| refok_drop, 1 us fall | 1.8 V, missed | 1.8 V, missed | 1.8 V, missed | 1.8 V, missed | 0 |
+| refok_drop, 20 us fall | 0 | 0 | 0 | 0 | 0 |
 
 The bridge and the detectors' levels hold at every crossing. Midrange at 2.5 V peak misses at three of them. The comparators take their bias from VDC, which is small near VDC 2 V, and at ss_hot VDC (1.76 V) also lies below the VDC trip (1.95 V), so the pump runs. These cases are listed as `misses:crossing_midrange_pce` and `misses:crossing_midrange_toff` until the comparators move onto the reference's bias.
+
+The reference's error reaches 4.05 to 6.18 % at the crossings, against 1.1 to 2.9 % at the locked corners. VREF's CTAT part follows the NMOS threshold, whose process shift the locked corners partly cancel with temperature, and the crossings add. The start and REFOK rows miss at the crossings as at the locked corners (Reference and bias cell, What is not met). These cases are listed as `misses:crossing_ref_error`, `misses:crossing_ref_start`, `misses:crossing_refok_settled` and `misses:crossing_refok_drop`.
 
 ## Wire resistance in the benches
 
