@@ -116,6 +116,7 @@ The earlier rectifier's wire resistance raised its PCE, because the 6.8 Ohm in s
 
 | Run | Machine | Wall time | Largest steps |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 26 landing (commit 24859f9) | 2 cores (taskset), the other six idle | 40 min 19 s | frontend spec 1808 s, frontend faults 338 s, frontend drc 221 s, pytest 177 s |
 | `signoff run signoff/frontend.toml`, issue 26 landing (reference cell and its two benches) | 8 cores | 12 min 13 s | spec 556 s (the reference bench's 43 runs 15 to 18 s each, reference_start 14 to 24 s a run), drc 232 s, faults 175 s |
 | `.ci/run` on a clean clone with an empty HOME, both sign-off runs, issue 25 landing (commit 134ae20) | 2 cores (taskset), beside `make crossings` on four others for its first 5 minutes | 30 min 16 s | frontend spec 1280 s (rail 108 to 143 s a run, midrange 86 to 111 s), frontend faults 269 s, frontend drc 212 s, pytest 166 s |
 | `signoff run signoff/frontend.toml -j 7`, issue 25 landing (rail at 0.25 and 0.2 ns and shorter, midrange at 0.25 ns) | 8 cores | 11 min 30 s | spec 522 s (rail 151 to 214 s a run, midrange 105 to 130 s), drc 256 s, faults 167 s |
@@ -207,4 +208,4 @@ The rail bench, which was a sixth of the total at 0.1 ns, now costs 12 CPU minut
 - Run midrange at 0.5 ns again once the comparators on the reference's bias turn off within 2 ns at 2.5 V peak, where the coarse step moves the turn-off most, and check it against 0.1 ns.
 - The two faults that rebuild the layout and rerun pce_bridge each spend about a minute on their build, which is the part that a lighter build target could save.
 
-The present frontend sign-off, with the benches that exist, took 1280 s of spec, 269 s of faults and 212 s of DRC in the CI run of the issue 25 landing on 2 cores, and the whole `.ci/run` 30 min 16 s, within its 60 minutes. pytest took 166 s there, over the 2 minutes that the plan gives it. In a run of the whole folder on 8 cores, `tests/test_pce_hand.py` took 81 s of 140, because each case that runs the post script spends about 2 s in the hand model's search for its operating point and one case 19 s, and `tests/test_esr.py` and `tests/test_wiring.py` took 25 s together for their extraction and simulation. A faster model search is the lever.
+The present frontend sign-off, with the benches that exist, took 1808 s of spec, 338 s of faults and 221 s of DRC in the CI run of the issue 26 landing on 2 cores, and the whole `.ci/run` 40 min 19 s, within its 60 minutes. The reference bench's 43 runs account for most of the 528 s more spec than in the issue 25 landing. pytest took 177 s there, over the 2 minutes that the plan gives it. In a run of the whole folder on 8 cores, `tests/test_pce_hand.py` took 81 s of 140, because each case that runs the post script spends about 2 s in the hand model's search for its operating point and one case 19 s, and `tests/test_esr.py` and `tests/test_wiring.py` took 25 s together for their extraction and simulation. A faster model search is the lever.
