@@ -13,7 +13,7 @@ def write_netlists(cells, out_dir):
     folder.mkdir(parents=True, exist_ok=True)
     for cell in cells:
         path = folder / f"{cell.name}.spice"
-        path.write_text(f"* {cell.name}, written by pewter from the cell's parameters\n" + cell.netlist_tree())
+        path.write_text(cell.netlist_file())
         print(f"netlist {path}", flush=True)
 
 

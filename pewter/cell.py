@@ -91,6 +91,10 @@ class Cell:
         """This cell's subcircuit after those of every cell below it."""
         return "".join(cell.netlist() for cell in self.hierarchy())
 
+    def netlist_file(self):
+        """The netlist file of this cell and every cell below it, with its title line."""
+        return f"* {self.name}, written by pewter from the cell's parameters\n" + self.netlist_tree()
+
     def __hash__(self):
         return hash(self.key())
 

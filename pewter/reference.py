@@ -169,9 +169,3 @@ class Reference(RoutedRow):
         parts = placed(control_devices(devices) + reference_resistors(resistors), order)
         super().__init__(name, PORTS, parts, power=POWER, reach=reach)
 
-
-def study_netlist(cell=None):
-    """The cell's netlist for a study deck, written from the same tables as its layout."""
-    cell = cell or Reference()
-    return f"* {cell.name}, written by pewter from its tables\n" + cell.netlist_tree()
-

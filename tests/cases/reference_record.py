@@ -19,7 +19,7 @@ CASES = Path(__file__).resolve().parent
 ROOT = CASES.parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pewter.reference import study_netlist  # noqa: E402
+from pewter.reference import Reference  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 KELVIN = 273.15
@@ -92,7 +92,7 @@ def cell_figures(folder, celsius):
         raise RuntimeError("doc/studies/corner_tt.inc no longer sets .temp 27")
     folder.mkdir()
     (folder / "corner.inc").write_text(corner.replace(".temp 27", f".temp {celsius}"))
-    (folder / "cell.inc").write_text(study_netlist())
+    (folder / "cell.inc").write_text(Reference().netlist_file())
     shutil.copy(CASES / "reference_cell.sp", folder / "deck.sp")
     sys.stdout.write(f"running reference_cell.sp at tt, {celsius} C\n")
     sys.stdout.flush()
@@ -149,7 +149,7 @@ def main():
     slopes = {f"{name}_per_k": (by_temperature[high][name] - by_temperature[low][name]) / span
               for name in ("vref_v", "s2_v", "g_v")}
     record = {
-        "about": "The reference cell's schematic (pewter.reference.study_netlist) at tt, VCTL stepped from 1.8 "
+        "about": "The reference cell's schematic (pewter.reference.Reference().netlist_file()) at tt, VCTL stepped from 1.8 "
                  "to 3.3 V and measured 9.4 us later, as benches/reference.sp's 3.3 V step, with its bias "
                  "outputs loaded as there. tests/cases/reference_cell.sp with doc/studies/corner_tt.inc and "
                  ".temp set to each temperature. Currents are magnitudes in A, slopes from -40 to 85 C.",
