@@ -7,7 +7,7 @@ The cell `reference` gives the front end its reference voltage VREF, five consta
 | VCTL | supply in | Control rail, from its minimum supply VMIN (1.8 V) to 5 V |
 | VSS | ground | Substrate and return |
 | VREF | analog out | Reference voltage, nominal 0.825 V, for the POR, the mode comparator and the overvoltage detector. Its source resistance is about 490 kOhm, so it may drive gates only |
-| REFOK | digital out | High once VREF and the bias currents have settled, low while VCTL is below its falling level, in the VCTL domain |
+| REFOK | digital out | In the VCTL domain, high once VREF and the bias currents have settled, low while VCTL is below its falling level, except on a slow rise of VCTL, where REFOK also rises below VMIN while vh settles, stays high for several microseconds and falls again; that case fails |
 | IBA1, IBA2 | bias out | Current from VCTL into each active diode's comparator, nominal 1.25 uA, for an NMOS diode at about 0.9 V |
 | IBSPARE | bias out | The same, spare |
 | IBPOR | bias out | Current to VSS from the POR's comparator, nominal 1.08 uA, for a PMOS diode about 1.2 V below VCTL |
@@ -43,7 +43,7 @@ The zero-current state is stable, so ms pulls p down while st is high. cs couple
 
 ### REFOK
 
-The divider rt, rm, rd gives the tap t, 17/33 of VCTL while REFOK is low and 17/30 once mh shorts rt. The comparator ka, kr (tail ct, load la, lb) compares t with vh, a quarter-scale copy of VREF (h1, h2 into rh) that ch filters. So REFOK rises above about 2.3 V and falls below about 2.1 V of VCTL at the nominal VREF. The copy keeps VREF's own node free of the filter, and ch holds vh while VCTL collapses. ce speeds the tap on fast edges, and kq holds ko high until the tail runs, so that the comparator starts in its low state.
+The divider rt, rm, rd gives the tap t, 17/33 of VCTL while REFOK is low and 17/30 once mh shorts rt. The comparator ka, kr (tail ct, load la, lb) compares t with vh, a quarter-scale copy of VREF (h1, h2 into rh) that ch filters. So REFOK falls below about 2.1 V of VCTL and rises at a higher level, which the Results table gives with the timer's delay. The copy keeps VREF's own node free of the filter, and ch holds vh while VCTL collapses. ce speeds the tap on fast edges, and kq holds ko high until the tail runs, so that the comparator starts in its low state.
 
 Once the comparator finds VCTL above its level, tc charges the timer node tm, and REFOK rises when tm passes the first inverter's threshold, about 2 us later. td empties tm as soon as the comparator finds VCTL below its level, and tr holds it empty while st is high. REFOK counts as high when it is above half of VCTL and above 1.0 V (`REFOK_FLOOR_V`), below which no gate in the VCTL domain reads it.
 
@@ -100,3 +100,5 @@ These attempts were made, each on the schematic and then on the extracted cell w
 3. The devices reordered so that the gates' tracks are short (p's wiring fell from 153 to 85 fF), and the comparator's load doubled. The 1 us settling improved from 3.3 to 2.0 to 3.0 us and refok_settled from 7.7 to 2.4 %; refok_drop did not move.
 
 The next step is a layout in more than one row, which shortens the gate tracks, together with a higher core current within the 15 uA budget.
+
+On a slow rise of VCTL REFOK pulses high below VMIN before vh has settled (failing).
